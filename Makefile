@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl clean
+.PHONY: all cells rtl probes test pattern clean
 
 all: cells rtl
 
@@ -16,6 +16,30 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells --netlist_filename $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/player.vvp
+
+# one image serves every sequence, which a bench names with the +sequence: plusarg
+build/rtl/player.vvp: benches/player.sv rtl/controller.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ benches/player.sv rtl/controller.sv
+
+# generated bench includes, committed with their generator
+probes: scripts/gen_cell_probes.py
+	python3 scripts/gen_cell_probes.py
+
+# Python for the measurement scripts and the model
+VENV := build/venv
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest
+
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
+
+# the typical pattern on transistors, controller co-simulated
+pattern: all $(VENV)/bin/python
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml pattern --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,73 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import make_sequences  # noqa: E402
+from waves import read_sequence  # noqa: E402
+
+
+def test_committed_cases_match_the_generator(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "make_sequences.py"), "--out", str(tmp_path)],
+                   check=True, capture_output=True)
+    for name in make_sequences.SEQUENCES:
+        assert (tmp_path / f"{name}.seq").read_text() == (ROOT / "tests" / "cases" / f"{name}.seq").read_text()
+
+
+def test_every_read_row_was_written_first():
+    # the sleep and wake benches preset the cells and only read
+    for name in set(make_sequences.SEQUENCES) - {"sleep", "wake"}:
+        written = set()
+        for en, we, _, row, _ in read_sequence(ROOT / "tests" / "cases" / f"{name}.seq"):
+            if en and we:
+                written.add(row)
+            elif en:
+                assert row in written, f"{name}: row {row} read before any write"
+
+
+def test_pattern_is_a_checkerboard_and_its_inverse():
+    cycles = make_sequences.pattern()
+    assert len(cycles) < 80
+    assert cycles[0] == make_sequences.WAKE
+    first, second = cycles[1:33], cycles[33:65]
+    for inverse, phase in ((0, first), (0xFFFF, second)):
+        for row in range(16):
+            en, we, _, address, data = phase[row]
+            assert (en, we, address) == (1, 1, row)
+            assert data == (0xAAAA if row % 2 == 0 else 0x5555) ^ inverse
+        assert [cycle[3] for cycle in phase[16:]] == list(range(16))
+        assert all(cycle[:2] == (1, 0) for cycle in phase[16:])
+
+
+def test_hazard_pairs_use_inverse_data_on_consecutive_cycles():
+    cycles = make_sequences.pattern()[65:]
+    for index, (first, second) in enumerate(make_sequences.HAZARD_PAIRS):
+        block = cycles[4 * index: 4 * index + 4]
+        assert [(cycle[1], cycle[3]) for cycle in block] == [(1, first), (1, second), (0, first), (0, second)]
+        assert block[0][4] ^ block[1][4] == 0xFFFF
+
+
+def test_access_reads_toggle_every_bit():
+    cycles = make_sequences.access()
+    memory = {}
+    previous = None
+    for en, we, _, row, data in cycles:
+        if not en:
+            continue
+        if we:
+            memory[row] = data
+        else:
+            if previous is not None:
+                assert memory[row] ^ previous == 0xFFFF
+            previous = memory[row]
+
+
+def test_sleep_and_wake_start_asleep_then_read():
+    for build in (make_sequences.sleep, make_sequences.wake):
+        cycles = build()
+        asleep = [cycle == make_sequences.SLEEP for cycle in cycles]
+        wake = asleep.index(False)
+        assert wake >= 2 and not any(asleep[wake:])
+        assert cycles[wake] == make_sequences.WAKE
+        assert all(cycle[:2] == (1, 0) for cycle in cycles[wake + 1:])
