@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern clean
+.PHONY: all cells rtl probes test pattern probe clean
 
 all: cells rtl
 
@@ -39,7 +39,12 @@ test: $(VENV)/bin/python
 
 # the typical pattern on transistors, controller co-simulated
 pattern: all $(VENV)/bin/python
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml pattern --corner tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml pattern --corner tt --at vdd=1.2
+
+# four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
+probe: all $(VENV)/bin/python
+	printf 'include = "signoff/bitline.toml"\n[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' > build/probe.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/probe.toml probe --corner ss --at vdd=0.9
 
 clean:
 	rm -rf build

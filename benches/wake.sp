@@ -12,12 +12,12 @@
 .include $ROOT/benches/q_preset.inc
 
 .control
-tran 0.5n 60n 0 250p
+tran 0.5n 52n 0 250p
 rusage all
-meas tran vddp_asleep find v(xdut.vddp) at=34n
-echo "vddp_before_wake_v = $&vddp_asleep"
 let half_logic = vecmax(v(CLK))/2
 let half_macro = vecmax(v(VDD))/2
+meas tran vddp_asleep find v(xdut.vddp) when v(SLEEPB)=$&half_logic rise=1
+echo "vddp_before_wake_v = $&vddp_asleep"
 let good_level = 0.9*vecmax(v(VDD))
 meas tran release when v(SLEEPB)=$&half_logic rise=1
 meas tran vddp_good when v(xdut.vddp)=$&good_level rise=1

@@ -40,7 +40,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Cell leakage at ff, 85 C, 1.32 V had no derivation
      - high
      - Cell sized after a one-cell leakage run in both data states
-     - One-cell leakage run, recorded in doc/failures.md and the README; sleep bench
+     - One-cell leakage run in both data states, recorded in the design failures note and the README, and the sleep bench
    * - 5
      - The weakest of 256 cells splits too little when the replica fires
      - high

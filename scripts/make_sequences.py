@@ -10,8 +10,9 @@ ROWS = 16
 HAZARD_PAIRS = [(3, 4), (7, 8), (15, 0)]
 SLEEP_CYCLES = 3
 
-# The controller leaves reset asleep and wakes at the falling edge of a cycle without
-# sleep_req, so every sequence that runs accesses starts with one such idle cycle.
+# The controller leaves reset asleep and wakes at a falling edge that sees sleep_req low.
+# Line 0 has no falling edge before it, so every sequence that starts awake opens with
+# this idle line.
 WAKE = (0, 0, 0, 0, 0)
 SLEEP = (0, 0, 1, 0, 0)
 
@@ -62,11 +63,12 @@ def probe():
 
 def sleep():
     # data preset by the bench, leakage taken while asleep, then every row read back
-    return [SLEEP] * SLEEP_CYCLES + [WAKE] + [read(row) for row in range(ROWS)]
+    return [SLEEP] * SLEEP_CYCLES + [read(row) for row in range(ROWS)]
 
 
 def wake():
-    return [SLEEP] * 2 + [WAKE, read(0), read(1)]
+    # the first read comes at the rising edge right after the wake
+    return [SLEEP] * 2 + [read(0), read(1)]
 
 
 SEQUENCES = {"pattern": pattern, "access": access, "supply": supply, "probe": probe,

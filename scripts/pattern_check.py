@@ -17,17 +17,19 @@ BITS = 16
 def accesses(cycles):
     """Per line: 'read', 'write' or None, following the controller's sleep rules.
 
-    Reset leaves the controller asleep. It sleeps at a rising edge with sleep_req and no
-    access, and wakes at the falling edge of a line without sleep_req, in time for the next.
+    Reset leaves the controller asleep. Line k is presented after rising edge k-1, so the
+    falling edge of that cycle sees its sleep_req and wakes the controller in time for edge k.
+    Line 0 has no falling edge before it. The controller sleeps at a rising edge whose line
+    has sleep_req and no access.
     """
     kinds = []
     asleep = True
-    for en, we, sleep, _, _ in cycles:
+    for line, (en, we, sleep, _, _) in enumerate(cycles):
+        if line > 0 and asleep and not sleep:
+            asleep = False
+        kinds.append(("write" if we else "read") if en and not asleep else None)
         if not asleep and sleep and not en:
             asleep = True
-        kinds.append(("write" if we else "read") if en and not asleep else None)
-        if asleep and not sleep:
-            asleep = False
     return kinds
 
 

@@ -201,3 +201,12 @@ def test_command_line_fails(tmp_path, sequence, damage):
     assert result.returncode != 0
     assert "error:" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_accesses_follow_the_controller_sleep_rules(tmp_path):
+    from pattern_check import accesses
+    path = tmp_path / "s.seq"
+    # line 0 cannot run (asleep from reset, no falling edge before it); line 1 runs;
+    # line 2 sleeps; line 3's falling-edge wake lets line 3 itself run
+    path.write_text("1 0 0 0 0\n1 1 0 1 aaaa\n0 0 1 0 0\n1 0 0 1 0\n0 0 1 0 0\n0 0 1 0 0\n1 1 1 2 5555\n")
+    assert accesses(read_sequence(path)) == [None, "write", None, "read", None, None, None]

@@ -69,5 +69,4 @@ def test_sleep_and_wake_start_asleep_then_read():
         asleep = [cycle == make_sequences.SLEEP for cycle in cycles]
         wake = asleep.index(False)
         assert wake >= 2 and not any(asleep[wake:])
-        assert cycles[wake] == make_sequences.WAKE
-        assert all(cycle[:2] == (1, 0) for cycle in cycles[wake + 1:])
+        assert all(cycle[:2] == (1, 0) for cycle in cycles[wake:])
