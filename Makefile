@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe clean
+.PHONY: all cells rtl probes test pattern probe cell-leak clean
 
 all: cells rtl
 
@@ -41,10 +41,20 @@ test: $(VENV)/bin/python
 pattern: all $(VENV)/bin/python
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml pattern --corner tt --at vdd=1.2
 
+# recorded runs outside CI, on benches that no row of the configuration names
+build/extra.toml: signoff/bitline.toml
+	@mkdir -p build
+	printf 'include = "signoff/bitline.toml"\n' > $@
+	printf '[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' >> $@
+	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
+
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
-probe: all $(VENV)/bin/python
-	printf 'include = "signoff/bitline.toml"\n[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' > build/probe.toml
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/probe.toml probe --corner ss --at vdd=0.9
+probe: all $(VENV)/bin/python build/extra.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml probe --corner ss --at vdd=0.9
+
+# one cell's leakage in both data states at ff, 85 C, 1.32 V
+cell-leak: cells build/extra.toml
+	signoff sim build/extra.toml cell_leak --corner ff
 
 clean:
 	rm -rf build

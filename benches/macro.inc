@@ -51,3 +51,7 @@ xqload15 qload15 Q15 VDDLB 0 sg13g2_inv_1
 .save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .save i(vvdd) i(vvddl)
 .include $ROOT/benches/cells_save.inc
+
+* The operating point leaves a symmetric latch halfway, so every bench starts the output
+* latches at a known word. Any later change of Q before a read is then a real one.
+.include $ROOT/benches/q_preset.inc

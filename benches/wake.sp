@@ -6,10 +6,9 @@
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/wake.seq"]
 .include $ROOT/benches/macro.inc
 
-* asleep from the start: periphery discharged, checkerboard in the cells, Q at the inverse of row 0
+* asleep from the start: periphery discharged, checkerboard in the cells
 .ic v(xdut.vddp)=0
 .include $ROOT/benches/cells_checker.inc
-.include $ROOT/benches/q_preset.inc
 
 .control
 tran 0.5n 52n 0 250p

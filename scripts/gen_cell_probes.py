@@ -53,9 +53,13 @@ def write_q_preset():
     (HERE / "q_preset.inc").write_text("\n".join(lines) + "\n")
 
 
-if __name__ == "__main__":
+def write_all():
     write_q_preset()
     write_save()
     write_dump()
     write_ic("zero", lambda row, column: 0)
     write_ic("checker", checker)
+
+
+if __name__ == "__main__":
+    write_all()

@@ -40,3 +40,47 @@ The first 6-cycle macro run at tt took 2,100 Newton iterations a cycle at about 
 count, and the operating point with gmin stepping took about 85 s. The benches now run at
 reltol=1e-3 with trapezoidal integration and a 250 ps step ceiling in the macro benches, which
 gave about 820 iterations a cycle. The pattern run is still over its 15-minute budget.
+
+## Wordline 386 ps at tt and 1.24 ns at ss in the first decoder
+
+ENB went through a NOR3 and an inverter, then a NOR2 on VDD with a long-L PMOS in series
+(decoder timing bench, WLENI to WL). The row select now passes ENB through a transmission gate
+opened by the row match, and the 17 wordline drivers share one VDD rail cut by a single
+HOLD-gated PMOS (20/0.3 um, with a MIM capacitor on the rail). WLENI to WL is now 172 ps at tt
+and 311 ps at ss, -40 C, 1.08 V, still 11 ps over the plan's 300 ps.
+
+## Wrong row reselected at ss
+
+The dummy-wordline detector had a weak long-L pull-up, so the input latches stayed closed for
+about 1 ns after the cycle and the next address arrived late (unselected wordline peak about
+1.1 V in the decoder timing bench at ss). A skewed 0.3/1.2 um detector, a wider LOPEN gate and
+stronger address buffers fixed it.
+
+## Precharge turned off 200 ps after the wordline
+
+The PCHB stage's top device was 8/0.3 um. At 16/0.3 um with stronger request gates, precharge
+turns off about 35 ps after the wordline's 50% point at tt and ss. It still overlaps briefly.
+
+## Input stage 468 ps at ss
+
+The cross-coupled pull-ups of the input shifter were too weak for the falling edge. Doubling
+the pull-downs and pull-ups gave 402 ps, still over the plan's 250 ps for shifter and latch.
+
+## Wake too slow with a 2.4 pF VDDP decoupling capacitor
+
+With 2.4 pF the periphery took 5.56 ns to recover at ss, -40 C, 0.90 V through the 12 um
+header, and HOLD followed 5 ns later. The decoupling is now 1.5 pF and the HOLD delay uses an
+18 fF MIM capacitor. VDDP recovers in 3.6 ns in the wake bench, but the access droop on VDDP
+is 164 mV at ss against the plan's 100 mV. The two budgets conflict at 12 um of header.
+
+## Operating point of the decoder bench failed at ss, -40 C
+
+gmin and source stepping both failed on the decoder block bench. It now starts with uic and
+initial conditions on the awake state. The macro benches, which preset the cells, found their
+operating point at ss.
+
+## Wake bench started awake
+
+The controller left reset awake, so SLEEPB rose for one cycle before the first sleep edge
+and the wake bench could not start from a discharged periphery. Reset now leaves the
+controller asleep, and every sequence that starts awake opens with one idle cycle.

@@ -1,0 +1,123 @@
+# bro-bitline
+
+bro-bitline is a 256-bit SRAM macro, 16 words of 16 bits, on IHP SG13G2. It holds a
+power-management chip's sequencing table and fault log and is power-gated between events.
+Every row is one word, so an access reads or writes all 16 columns of one row. The macro runs
+in a fast range (1.08 to 1.32 V) and a low range (0.90 to 1.00 V), from -40 to 85 C. In the low
+range each column's pull-up supply (VDDC) is pulled down during a write, so the cell's pull-ups
+lose the fight against the write driver. A sleep mode gates the periphery off and keeps the
+data. A SystemVerilog controller on the chip's 1.2 V logic supply orders every access.
+
+This is a first cut: every block is on transistors and the macro writes and reads its pattern at
+the typical corner. The column is not drawn yet, and the model, the controller's own bench and
+flow and the datasheet are still to come (see [Open items](#open-items)).
+
+## Block diagram
+
+```
+ clock, requests (VDDL)                                  Q[15:0] (VDDL)
+        |                                                       ^
+ +------v-------+  A, D, WLEN, PRE, WREN, ASSIST,   +-----------+-------------------------------+
+ |  controller  |  RSTART, RSEL, SLEEPB             |  sram16x16 (VDD, VDDL)                    |
+ |  (rtl/, VDDL)|---------------------------------->|  input shifters and latches (VDDP)        |
+ +--------------+                                   |  sleep header -> VDDP, HOLD (always on)   |
+                                                    |  decoder, dummy wordline, WL drivers      |
+                                                    |    (last stage on VDD, clamped by HOLD)   |
+                                                    |  column x16: header -> VDDC, 16 bitcells, |
+                                                    |    precharge, write driver, sense amp,    |
+                                                    |    output latch (VDD), Q shifter (VDDL)   |
+                                                    |  replica column -> SAE                    |
+                                                    +-------------------------------------------+
+```
+
+| Block | Cells (cells/) | SPICE (spice/) |
+|---|---|---|
+| Bitcell array | bitcell | column, array |
+| Column header with assist capacitor | header | column |
+| Precharge, write driver, ASSIST receiver | prech_write | column |
+| Sense amplifier, output latch, Q shifter | sense_amp | column |
+| Replica column and SAE | replica | array |
+| Row decoder and wordline drivers | predecode, row_driver | decoder |
+| Sleep header, VDDP and HOLD | sleep_header | sram16x16 |
+| Input shifters, latches and access sequencing | level_in, ctrl_latch, access_ctrl | sram16x16 |
+
+## Operation
+
+A cycle starts at the rising clock edge. The controller's input latches are transparent while
+the clock is low, so A, D and the level enables WREN, ASSIST, RSTART and RSEL settle in the low
+phase. Only WLEN and PRE switch at the rising edge. When WLEN rises the macro closes its own
+input latches. Precharge turns off from PRE or WLEN, whichever comes first, and the selected
+wordline and the dummy wordline rise.
+
+In a read the replica bitline discharges through three replica stacks (two in the low range,
+RSEL high), and its inverter fires SAE. The sense amplifier resolves and the output latch, on
+the always-on supply, takes the data only while SAE is high, so Q holds through writes, idle
+cycles and sleep. In a write the drivers pull one bitline of each pair low. In the low range
+ASSIST turns each column's header into a diode and shares VDDC with a small MIM capacitor held
+at VSS while idle, so VDDC steps to about 0.75 VDD before the cell fights back.
+
+When the clock falls, WLEN drops. Precharge turns on again, and the input latches reopen, only
+after the dummy wordline is below about 10% of VDD. This keeps a new address or data word from
+reaching the array while the old wordline is still high.
+
+In sleep (SLEEPB low) the sleep header cuts VDDP. HOLD, on the always-on supply, clamps every
+wordline low, forces every header on, keeps precharge on, holds SAE low and resets the assist
+capacitors. On wake HOLD is released only after VDDP is back and the input latches have taken
+their idle values. The controller lowers SLEEPB only at a rising edge that starts no access,
+raises it at a falling edge, and accepts the first access at the next rising edge. It leaves
+reset asleep.
+
+## Ports of sram16x16
+
+| Port | Direction | Supply | Function |
+|---|---|---|---|
+| VDD, VDDL, VSS | supply | | macro supply, logic supply, ground |
+| A[3:0], D[15:0] | in | VDDL | row address and write data, stable from the falling edge before the access |
+| WLEN | in | VDDL | wordline enable, high for the access phase |
+| PRE | in | VDDL | low releases precharge for the access phase |
+| WREN | in | VDDL | write, a level for the whole cycle |
+| ASSIST | in | VDDL | assisted write in the low range, a level for the whole cycle |
+| RSTART, RSEL | in | VDDL | read, and the replica strength (high in the low range), levels |
+| SLEEPB | in | VDDL | low: periphery off, wordlines clamped, data and Q held |
+| Q[15:0] | out | VDDL | read data, held until the next read |
+
+The controller (rtl/controller.sv) takes clk, rst_n, en, we, addr[3:0], din[15:0], lowv and
+sleep_req, and gives ready and the macro inputs above.
+
+## Results
+
+RESULTS_TABLE
+
+## Run time
+
+RUNTIME_TABLE
+
+## Using it
+
+The project needs these tools on PATH, as installed on the design machines: `signoff` (the
+sign-off command), ngspice 45 with XSPICE and its Icarus bridge (d_cosim, `ivlng`), xschem,
+Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3.11 with venv. The IHP SG13G2
+kit must be under `$PDK_ROOT/ihp-sg13g2`. numpy, scipy and pytest come from PyPI into
+`build/venv`.
+
+Two commands do all the set-up:
+
+    make pattern    # builds netlists and the controller, runs the typical pattern on transistors
+    make test       # runs the measurement scripts' tests (the command that .ci/run calls)
+
+`signoff sim signoff/bitline.toml BENCH --corner tt` runs one bench while designing.
+`make probe` and `make cell-leak` repeat the two recorded runs of the run-time and leakage
+checks. `.ci/run` builds everything, runs the tests and then `signoff run` on every
+configuration in signoff/.
+
+## Sign-off
+
+`signoff` judges the benches against the specification's limits in
+signoff/bitline.limits.toml, which is a locked copy and is never edited here. Only a last line
+of SIGNOFF PASS is signed off. While rows and parts stand in signoff/pending the verdict is
+SIGNOFF OPEN, and no release is cut.
+
+## Open items
+
+signoff/pending lists every row, part and planted fault that is not met or not built, with the
+reason. CI prints it after the sign-off run.
