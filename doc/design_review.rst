@@ -29,18 +29,22 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The pattern bench could exceed the CI time
      - high
      - 100 ps step, shortest clock that passes, run time measured first
-     - 4-cycle macro run at ss, 0.90 V, and the CPU time of every bench in the README
+     - Run-time probe (four accesses, ss, 0.90 V): 174 s, about 590 iterations a cycle. The
+       CPU time of every bench and the CI wall time are in the README. The pattern run is over
+       its budget (about 1,480 s)
    * - 3
      - In sleep the HG clamp fights a gated driver's pull-up to VDDC
      - high
      - HG's last stage is on VDD and forced to header-on by HOLD. No stage on VDD, VDDC or VDDL
        is driven only from VDDP logic
-     - Sleep bench prints the current of each supply and the HG of each column
+     - Sleep bench prints the current of each supply and the highest HG of the 16 columns
+       (2 uV at ff). The netlist test of the source-and-gate rule is not written yet
    * - 4
      - Cell leakage at ff, 85 C, 1.32 V had no derivation
      - high
      - Cell sized after a one-cell leakage run in both data states
-     - One-cell leakage run in both data states, recorded in the design failures note and the README, and the sleep bench
+     - One-cell leakage run in both data states (1.14 nA at ff, 85 C, 1.32 V) and the sleep
+       bench. The macro's sleep leakage is still over its limit and stands open
    * - 5
      - The weakest of 256 cells splits too little when the replica fires
      - high
@@ -70,7 +74,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The controller's clock to output cannot be 0.40 ns with the kit's slow cells
      - medium
      - 0.90 ns budget, used as the co-simulation delay
-     - Access bench prints the delay it used. The flow's per-port report is not built yet
+     - Access bench prints the delay it used (0.95 ns at ss). The flow's per-port report is not
+       built yet
    * - 10
      - Read SNM budget met its limit with no margin
      - medium

@@ -86,11 +86,69 @@ sleep_req, and gives ready and the macro inputs above.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the full `signoff run signoff/bitline.toml` of the first CI run
+of this cut, on the schematic netlists with estimated wire loads (nothing is extracted yet), at
+the worst corner and setting that the row names. Limits are the specification's. The rows below
+the line are the project's own.
+
+| Row | Limit | Result | Worst run (bench, corner, netlist) | Status |
+|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C, schematic | met |
+| pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
+| half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
+| read_access | 3.2 ns, extracted | 3.07 ns | access, ss 1.08 V 85 C, schematic | met on schematic, extraction pending |
+| read_access_stretch | 2.5 ns | 3.07 ns | access, ss 1.08 V 85 C, schematic | stretch, missed |
+| write_time | 600 ps, extracted | 187 ps | write, ss 0.90 V -40 C, schematic | met on schematic, extraction pending |
+| write_085_stretch | write succeeds | succeeds (280 ps) | write, ss 0.85 V -40 C, schematic | stretch, met |
+| read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C, schematic | met |
+| sleep_leakage | 500 nA | 669 nA (VDD 596, VDDL 72) | sleep, ff 1.32 V 85 C, schematic | missed, pending |
+| sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C, schematic | met |
+| supply_current | 130 uA | 91.0 uA (VDD 86.5, VDDL 4.5) | supply, tt 1.2 V 27 C, schematic | met |
+| wake_first_read | 50 ns | 10.3 ns | wake, ss 0.90 V -40 C, schematic | met |
+| wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
+| model_write_agreement | 15% | | model not built | pending |
+| logic_bench, logic_reset | 0 | | controller bench not built | pending |
+| flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | flow not built | pending |
+| sense_split_weak | 90 mV | 542 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C, schematic | met |
+| sa_offset | 15 mV sigma | 14.1 mV | sense, ss 0.90 V -40 C, schematic | met |
+| write_vddc_floor | 0.5 V | 0.675 V | write, ss 0.90 V -40 C, schematic | met |
+| q_hold | 0 bits | 16 bits | pattern, sf 0.90 V -40 C, schematic | see below |
+| wake_cells_lost | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
+
+In that run q_hold counted Q bits that moved during the first cycles at ss and sf, 0.90 V,
+before any read. The operating point had left the output latches halfway, and they resolved
+during the first writes. The benches now preset the output latches, and the second CI run
+gives the row's figure.
+
+Other figures printed by the same run: the controller's clock to WLEN at the macro pin is
+0.95 ns (access, ss), the bitline split at SAE is 880 mV (access, ss, -40 C), the unselected
+wordline peak is at most 7.7 mV (pattern, ff, 1.08 V), VDDP droops to 0.81 V in the low range
+(pattern, ff, 0.90 V), VDDC is 0.79 V at the wordline's 50% point in an assisted write (write,
+ss, 0.90 V, the plan allows 0.72 V), and VDDP recovers in 3.6 ns from 0 V (wake, ss, 0.90 V). One
+bitcell leaks 1.14 nA in either data state (`make cell-leak`, ff, 85 C, 1.32 V).
 
 ## Run time
 
-RUNTIME_TABLE
+CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the first CI
+run (eight runs at once on eight cores). All runs use reltol=2e-3 with trapezoidal integration,
+and the macro benches a 250 ps step ceiling.
+
+| Bench | Runs in CI | CPU time of the longest run | Plan's budget |
+|---|---|---|---|
+| pattern (77 cycles at 10 ns) | 11 | 1,480 s (ss, 1.08 V) | 900 s |
+| access (7 cycles) | 2 | 212 s | 300 s |
+| supply (11 cycles at 20 ns) | 1 | 370 s | 300 s |
+| sleep (19 cycles at 8 ns) | 1 | 779 s | 300 s |
+| wake (4 cycles) | 2 | 419 s | 300 s |
+| sense (column and replica, 30 samples) | 30 | 44 s | |
+| write (one column) | 6 | 3 s | |
+| snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | |
+
+The run-time probe of the plan (`make probe`, four accesses after the wake cycle, ss, 0.90 V)
+took 174 s: 3,793 Newton iterations, 3,539 of them in the transient (about 590 a 10 ns cycle at
+27 ms each) and about 70 s for the operating point. The pattern run is over its 15-minute budget
+by about 60%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
+2,810 s of wall time (47 minutes) on eight cores.
 
 ## Using it
 

@@ -84,3 +84,19 @@ operating point at ss.
 The controller left reset awake, so SLEEPB rose for one cycle before the first sleep edge
 and the wake bench could not start from a discharged periphery. Reset now leaves the
 controller asleep, and every sequence that starts awake opens with one idle cycle.
+
+## Q moved during the first writes at ss and sf, 0.90 V
+
+In the first full CI run the pattern bench counted 8 and 16 Q bits that changed before any
+read (row q_hold, ss and sf at 0.90 V). The operating point had left the symmetric output
+latches near VDD/2 (0.47 V at ss, 0.90 V), and they drifted to a rail during the first writes.
+SAE stayed low throughout. Every macro bench now presets the output latches with initial
+conditions, so a later change of Q is a real one.
+
+## Sleep leakage 669 nA at ff, 85 C, 1.32 V
+
+The sleep bench measured 596 nA from VDD and 72 nA from VDDL against the 500 nA limit. The cells
+account for about 292 nA and the sleep header for about 42 nA. The rest is not split by block
+yet: candidates are the sense amplifiers' isolation devices, which connect the precharged
+bitlines to latch nodes whose supply (VDDP) is off, the replica column and the column
+periphery's always-on stages. This row stays open with its figure.
