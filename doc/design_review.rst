@@ -56,8 +56,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The column supply droops too slowly for the assisted write
      - medium
      - A capacitor held at VSS is shared onto VDDC by ASSIST, with the diode header as floor
-     - Write bench prints VDDC at WL 50%, at the crossing and its minimum, also with 10 fF more
-       on VDDC (row write_vddc_floor)
+     - Write bench prints VDDC at WL 50%, at the crossing and its minimum (row
+       write_vddc_floor). At ss, 0.90 V it gives 187 ps and a 0.675 V minimum, and with 10 fF
+       more on VDDC (``--at vddc_extra=10e-15``) 190 ps and 0.696 V. VDDC at WL 50% is 0.79 V,
+       above the plan's 0.8 VDD, because the share completes about when the wordline rises
    * - 7
      - Level shifting assumed VDDL at or above VDD
      - medium
@@ -93,7 +95,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - WL clamps, HG forcing, assist switches, precharge forcing and the SAE hold are all
        released by HOLD, which falls only after VDDP is good plus a short delay
-     - Wake bench from a discharged VDDP checks every cell (row wake_cells_lost)
+     - Wake bench from a discharged VDDP checks every cell (row wake_cells_lost, 0 cells lost
+       at ss, 0.90 and 1.08 V)
    * - S2
      - Unbounded skew between controller outputs loses a write or fires SAE early
      - high
@@ -106,10 +109,11 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - Both benches start from the sleep state set by initial conditions, VDDP discharged and
        the bitlines held by the always-on precharge
-     - Sleep and wake benches, which print VDDP just before wake
+     - Sleep and wake benches, which print VDDP just before wake (0.4 mV at ss, 0.90 V)
    * - S4
      - SLEEPB timing cuts off the last write or gives the first read no wake time
      - medium
      - SLEEPB falls only at a rising edge that starts no access and rises at a falling edge.
        ready and the first access follow at the next rising edge
-     - Wake bench
+     - Wake bench, whose first read comes at the rising edge after SLEEPB rises (10.3 ns from
+       release to data at ss, 0.90 V)

@@ -41,49 +41,6 @@ flow and the datasheet are still to come (see [Open items](#open-items)).
 | Sleep header, VDDP and HOLD | sleep_header | sram16x16 |
 | Input shifters, latches and access sequencing | level_in, ctrl_latch, access_ctrl | sram16x16 |
 
-## Operation
-
-A cycle starts at the rising clock edge. The controller's input latches are transparent while
-the clock is low, so A, D and the level enables WREN, ASSIST, RSTART and RSEL settle in the low
-phase. Only WLEN and PRE switch at the rising edge. When WLEN rises the macro closes its own
-input latches. Precharge turns off from PRE or WLEN, whichever comes first, and the selected
-wordline and the dummy wordline rise.
-
-In a read the replica bitline discharges through three replica stacks (two in the low range,
-RSEL high), and its inverter fires SAE. The sense amplifier resolves and the output latch, on
-the always-on supply, takes the data only while SAE is high, so Q holds through writes, idle
-cycles and sleep. In a write the drivers pull one bitline of each pair low. In the low range
-ASSIST turns each column's header into a diode and shares VDDC with a small MIM capacitor held
-at VSS while idle, so VDDC steps to about 0.75 VDD before the cell fights back.
-
-When the clock falls, WLEN drops. Precharge turns on again, and the input latches reopen, only
-after the dummy wordline is below about 10% of VDD. This keeps a new address or data word from
-reaching the array while the old wordline is still high.
-
-In sleep (SLEEPB low) the sleep header cuts VDDP. HOLD, on the always-on supply, clamps every
-wordline low, forces every header on, keeps precharge on, holds SAE low and resets the assist
-capacitors. On wake HOLD is released only after VDDP is back and the input latches have taken
-their idle values. The controller lowers SLEEPB only at a rising edge that starts no access,
-raises it at a falling edge, and accepts the first access at the next rising edge. It leaves
-reset asleep.
-
-## Ports of sram16x16
-
-| Port | Direction | Supply | Function |
-|---|---|---|---|
-| VDD, VDDL, VSS | supply | | macro supply, logic supply, ground |
-| A[3:0], D[15:0] | in | VDDL | row address and write data, stable from the falling edge before the access |
-| WLEN | in | VDDL | wordline enable, high for the access phase |
-| PRE | in | VDDL | low releases precharge for the access phase |
-| WREN | in | VDDL | write, a level for the whole cycle |
-| ASSIST | in | VDDL | assisted write in the low range, a level for the whole cycle |
-| RSTART, RSEL | in | VDDL | read, and the replica strength (high in the low range), levels |
-| SLEEPB | in | VDDL | low: periphery off, wordlines clamped, data and Q held |
-| Q[15:0] | out | VDDL | read data, held until the next read |
-
-The controller (rtl/controller.sv) takes clk, rst_n, en, we, addr[3:0], din[15:0], lowv and
-sleep_req, and gives ready and the macro inputs above.
-
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the first CI run
@@ -126,6 +83,49 @@ wordline peak is at most 7.7 mV (pattern, ff, 1.08 V), VDDP droops to 0.81 V in 
 (pattern, ff, 0.90 V), VDDC is 0.79 V at the wordline's 50% point in an assisted write (write,
 ss, 0.90 V, the plan allows 0.72 V), and VDDP recovers in 3.6 ns from 0 V (wake, ss, 0.90 V). One
 bitcell leaks 1.14 nA in either data state (`make cell-leak`, ff, 85 C, 1.32 V).
+
+## Operation
+
+A cycle starts at the rising clock edge. The controller's input latches are transparent while
+the clock is low, so A, D and the level enables WREN, ASSIST, RSTART and RSEL settle in the low
+phase. Only WLEN and PRE switch at the rising edge. When WLEN rises the macro closes its own
+input latches. Precharge turns off from PRE or WLEN, whichever comes first, and the selected
+wordline and the dummy wordline rise.
+
+In a read the replica bitline discharges through three replica stacks (two in the low range,
+RSEL high), and its inverter fires SAE. The sense amplifier resolves and the output latch, on
+the always-on supply, takes the data only while SAE is high, so Q holds through writes, idle
+cycles and sleep. In a write the drivers pull one bitline of each pair low. In the low range
+ASSIST turns each column's header into a diode and shares VDDC with a small MIM capacitor held
+at VSS while idle, so VDDC steps to about 0.75 VDD before the cell fights back.
+
+When the clock falls, WLEN drops. Precharge turns on again, and the input latches reopen, only
+after the dummy wordline is below about 10% of VDD. This keeps a new address or data word from
+reaching the array while the old wordline is still high.
+
+In sleep (SLEEPB low) the sleep header cuts VDDP. HOLD, on the always-on supply, clamps every
+wordline low, forces every header on, keeps precharge on, holds SAE low and resets the assist
+capacitors. On wake HOLD is released only after VDDP is back and the input latches have taken
+their idle values. The controller lowers SLEEPB only at a rising edge that starts no access,
+raises it at a falling edge, and accepts the first access at the next rising edge. It leaves
+reset asleep.
+
+## Ports of sram16x16
+
+| Port | Direction | Supply | Function |
+|---|---|---|---|
+| VDD, VDDL, VSS | supply | | macro supply, logic supply, ground |
+| A[3:0], D[15:0] | in | VDDL | row address and write data, stable from the falling edge before the access |
+| WLEN | in | VDDL | wordline enable, high for the access phase |
+| PRE | in | VDDL | low releases precharge for the access phase |
+| WREN | in | VDDL | write, a level for the whole cycle |
+| ASSIST | in | VDDL | assisted write in the low range, a level for the whole cycle |
+| RSTART, RSEL | in | VDDL | read, and the replica strength (high in the low range), levels |
+| SLEEPB | in | VDDL | low: periphery off, wordlines clamped, data and Q held |
+| Q[15:0] | out | VDDL | read data, held until the next read |
+
+The controller (rtl/controller.sv) takes clk, rst_n, en, we, addr[3:0], din[15:0], lowv and
+sleep_req, and gives ready and the macro inputs above.
 
 ## Run time
 

@@ -95,8 +95,22 @@ conditions, so a later change of Q is a real one.
 
 ## Sleep leakage 669 nA at ff, 85 C, 1.32 V
 
-The sleep bench measured 596 nA from VDD and 72 nA from VDDL against the 500 nA limit. The cells
-account for about 292 nA and the sleep header for about 42 nA. The rest is not split by block
-yet: candidates are the sense amplifiers' isolation devices, which connect the precharged
-bitlines to latch nodes whose supply (VDDP) is off, the replica column and the column
-periphery's always-on stages. This row stays open with its figure.
+The sleep bench measured 596 nA from VDD and 72 nA from VDDL against the 500 nA limit. Block
+runs at the same corner (`make cell-leak`) split it as follows.
+
+| Part | Each | In the macro |
+|---|---|---|
+| bitcell | 1.14 nA | 292 nA |
+| sense amplifier, VDD | 9.1 nA | 145 nA |
+| sense amplifier, VDDL (Q shifter) | 2.3 nA | 36 nA |
+| header with assist switches | 4.1 nA | 66 nA |
+| precharge and write driver | 1.1 nA | 17 nA |
+| replica column | 10.8 nA | 11 nA |
+| sleep header, decoder rail, HOLD logic (decoder block runs) | | 71 nA |
+| input shifters, VDDL (decoder block runs) | 1.25 nA | 32 nA |
+
+The sum, 670 nA, matches the macro run. The largest share outside the cells is the sense
+amplifier: asleep, SAE is low, so its isolation devices connect the precharged bitlines to the
+latch nodes, and the latch pull-ups leak from there into the collapsed VDDP. Longer pull-ups in
+the latch, an isolation gate that is high in sleep, and longer devices in the header's assist
+switches are the next attempts. This row stays open with its figure.
