@@ -14,8 +14,9 @@ gates 0.20/0.13, and leaks 1.14 nA in both states.
 ## Read SNM of 78 mV at ff, 85 C
 
 After the leakage fix the pull-down to pass-gate ratio was too low, and the read SNM at 0.90 V,
-ff, 85 C came out at 78 mV mean minus three sigma. A wider pull-up and the 0.20 um pass gate
-brought it above 90 mV in the column helper's 30-sample run.
+ff, 85 C came out at 78 mV mean minus three sigma in a block run. A wider pull-up and the
+0.20 um pass gate brought it to 86.8 mV in the snm bench of the CI run (30 samples, ff, 85 C),
+which meets the 60 mV limit but not yet the plan's 90 mV.
 
 ## Column supply did not step when the assist started
 
