@@ -43,8 +43,8 @@ flow and the datasheet are still to come (see [Open items](#open-items)).
 
 ## Results
 
-Every figure below comes from the full `signoff run signoff/bitline.toml` of the first CI run
-of this cut, on the schematic netlists with estimated wire loads (nothing is extracted yet), at
+Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
+of this cut (verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads (nothing is extracted yet), at
 the worst corner and setting that the row names. Limits are the specification's. The rows below
 the line are the project's own.
 
@@ -58,9 +58,9 @@ the line are the project's own.
 | write_time | 600 ps, extracted | 187 ps | write, ss 0.90 V -40 C, schematic | met on schematic, extraction pending |
 | write_085_stretch | write succeeds | succeeds (280 ps) | write, ss 0.85 V -40 C, schematic | stretch, met |
 | read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C, schematic | met |
-| sleep_leakage | 500 nA | 669 nA (VDD 596, VDDL 72) | sleep, ff 1.32 V 85 C, schematic | missed, pending |
+| sleep_leakage | 500 nA | 666 nA (VDD 595, VDDL 71) | sleep, ff 1.32 V 85 C, schematic | missed, pending |
 | sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C, schematic | met |
-| supply_current | 130 uA | 91.0 uA (VDD 86.5, VDDL 4.5) | supply, tt 1.2 V 27 C, schematic | met |
+| supply_current | 130 uA | 90.0 uA (VDD 86.1, VDDL 3.9) | supply, tt 1.2 V 27 C, schematic | met |
 | wake_first_read | 50 ns | 10.3 ns | wake, ss 0.90 V -40 C, schematic | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
 | model_write_agreement | 15% | | model not built | pending |
@@ -69,13 +69,8 @@ the line are the project's own.
 | sense_split_weak | 90 mV | 542 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C, schematic | met |
 | sa_offset | 15 mV sigma | 14.1 mV | sense, ss 0.90 V -40 C, schematic | met |
 | write_vddc_floor | 0.5 V | 0.675 V | write, ss 0.90 V -40 C, schematic | met |
-| q_hold | 0 bits | 16 bits | pattern, sf 0.90 V -40 C, schematic | see below |
+| q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
 | wake_cells_lost | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
-
-In that run q_hold counted Q bits that moved during the first cycles at ss and sf, 0.90 V,
-before any read. The operating point had left the output latches halfway, and they resolved
-during the first writes. The benches now preset the output latches, and the second CI run
-gives the row's figure.
 
 Other figures printed by the same run: the controller's clock to WLEN at the macro pin is
 0.95 ns (access, ss), the bitline split at SAE is 880 mV (access, ss, -40 C), the unselected
@@ -129,26 +124,26 @@ sleep_req, and gives ready and the macro inputs above.
 
 ## Run time
 
-CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the first CI
+CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the last CI
 run (eight runs at once on eight cores). All runs use reltol=2e-3 with trapezoidal integration,
 and the macro benches a 250 ps step ceiling.
 
 | Bench | Runs in CI | CPU time of the longest run | Plan's budget |
 |---|---|---|---|
-| pattern (77 cycles at 10 ns) | 11 | 1,480 s (ss, 1.08 V) | 900 s |
-| access (7 cycles) | 2 | 212 s | 300 s |
-| supply (11 cycles at 20 ns) | 1 | 370 s | 300 s |
-| sleep (19 cycles at 8 ns) | 1 | 779 s | 300 s |
-| wake (4 cycles) | 2 | 419 s | 300 s |
-| sense (column and replica, 30 samples) | 30 | 44 s | |
-| write (one column) | 6 | 3 s | |
+| pattern (77 cycles at 10 ns) | 11 | 1,417 s (ss, 1.08 V) | 900 s |
+| access (7 cycles) | 2 | 207 s | 300 s |
+| supply (11 cycles at 20 ns) | 1 | 320 s | 300 s |
+| sleep (19 cycles at 8 ns) | 1 | 719 s | 300 s |
+| wake (4 cycles) | 2 | 370 s | 300 s |
+| sense (column and replica, 30 samples) | 30 | 38 s | |
+| write (one column) | 6 | 4 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | |
 
 The run-time probe of the plan (`make probe`, four accesses after the wake cycle, ss, 0.90 V)
 took 174 s: 3,793 Newton iterations, 3,539 of them in the transient (about 590 a 10 ns cycle at
 27 ms each) and about 70 s for the operating point. The pattern run is over its 15-minute budget
 by about 60%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
-2,810 s of wall time (47 minutes) on eight cores.
+2,732 s of wall time (46 minutes) on eight cores, against the 30 minutes that CI aims at.
 
 ## Using it
 

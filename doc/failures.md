@@ -96,7 +96,8 @@ conditions, so a later change of Q is a real one.
 
 ## Sleep leakage 669 nA at ff, 85 C, 1.32 V
 
-The sleep bench measured 596 nA from VDD and 72 nA from VDDL against the 500 nA limit. Block
+The sleep bench measured 596 nA from VDD and 72 nA from VDDL against the 500 nA limit (666 nA
+in the next run, with the output latches preset). Block
 runs at the same corner (`make cell-leak`) split it as follows.
 
 | Part | Each | In the macro |
