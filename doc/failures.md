@@ -116,3 +116,17 @@ amplifier: asleep, SAE is low, so its isolation devices connect the precharged b
 latch nodes, and the latch pull-ups leak from there into the collapsed VDDP. Longer pull-ups in
 the latch, an isolation gate that is high in sleep, and longer devices in the header's assist
 switches are the next attempts. This row stays open with its figure.
+## SAE fires late
+
+The replica bitline's inverter trips only near 0.25 V at ss, 0.90 V, because the PMOS threshold
+is high there, and the SAE buffer chain then takes about 0.9 ns. The real bitlines have split by
+about 880 mV when SAE rises (access bench, ss, 1.08 V), against the plan's nominal 180 mV. Reads
+are correct, but the late SAE costs access time (3.07 ns on the schematic against 3.2 ns
+extracted) and bitline charge. Skewing the inverter did not help. This is still open.
+
+## VDDC above 0.8 VDD at the wordline's 50% point
+
+In an assisted write at ss, -40 C, 0.90 V the column supply is 0.79 V (0.88 VDD) when the
+wordline reaches 50%, against the plan's 0.8 VDD (write bench). ASSIST leads the wordline by
+only about 0.35 ns, and the chain from AST to the share switch takes about 0.4 ns there, so the
+share completes just after the wordline rises. The write still lands in 187 ps. This is open.
