@@ -130,20 +130,20 @@ and the macro benches a 250 ps step ceiling.
 
 | Bench | Runs in CI | CPU time of the longest run | Plan's budget |
 |---|---|---|---|
-| pattern (77 cycles at 10 ns) | 11 | 1,417 s (ss, 1.08 V) | 900 s |
-| access (7 cycles) | 2 | 207 s | 300 s |
-| supply (11 cycles at 20 ns) | 1 | 320 s | 300 s |
-| sleep (19 cycles at 8 ns) | 1 | 719 s | 300 s |
-| wake (4 cycles) | 2 | 370 s | 300 s |
-| sense (column and replica, 30 samples) | 30 | 38 s | |
-| write (one column) | 6 | 4 s | |
+| pattern (77 cycles at 10 ns) | 11 | 1,344 s | 900 s |
+| access (7 cycles) | 2 | 181 s | 300 s |
+| supply (11 cycles at 20 ns) | 1 | 301 s | 300 s |
+| sleep (19 cycles at 8 ns) | 1 | 664 s | 300 s |
+| wake (4 cycles) | 2 | 352 s | 300 s |
+| sense (column and replica, 30 samples) | 30 | 35 s | |
+| write (one column) | 6 | 3 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | |
 
 The run-time probe of the plan (`make probe`, four accesses after the wake cycle, ss, 0.90 V)
 took 174 s: 3,793 Newton iterations, 3,539 of them in the transient (about 590 a 10 ns cycle at
 27 ms each) and about 70 s for the operating point. The pattern run is over its 15-minute budget
-by about 60%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
-2,732 s of wall time (46 minutes) on eight cores, against the 30 minutes that CI aims at.
+by about 50%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
+2,525 s of wall time (42 minutes) on eight cores, against the 30 minutes that CI aims at.
 
 ## Using it
 
