@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_check import BITS, accesses, cycle_windows, word  # noqa: E402
-from waves import DataError, column, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
+from pattern_check import BITS, accesses, clock_and_q, cycle_windows, word  # noqa: E402
+from waves import DataError, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
 
 
 def last_crossing(time, signal, level, start, end, rising):
@@ -21,18 +21,11 @@ def last_crossing(time, signal, level, start, end, rising):
         hits = inside[(signal[inside] > level) & (signal[inside + 1] <= level)]
     if hits.size == 0:
         return None
-    index = hits[-1]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossing_times(time, signal, level, hits[-1])
 
 
 def measure(cycles, waves):
-    time = column(waves, "time", "waves.dat")
-    clk = column(waves, "clk", "waves.dat")
-    q = [column(waves, f"q{bit}", "waves.dat") for bit in range(BITS)]
-    level = np.max(clk) / 2
-    if level <= 0:
-        raise DataError("waves.dat: clk never rises")
+    time, clk, q, level = clock_and_q(waves)
 
     starts, ends = cycle_windows(rising_edges(time, clk), len(cycles), time[-1])
     worst = None

@@ -2,6 +2,8 @@
 """Write the bench includes that save and preset the 256 cell nodes of the macro."""
 from pathlib import Path
 
+from make_sequences import checkerboard
+
 ROWS = COLUMNS = 16
 HERE = Path(__file__).resolve().parent.parent / "benches"
 
@@ -12,7 +14,7 @@ def node(row, column, side="q"):
 
 def checker(row, column):
     # same data as the pattern's first pass: 0xAAAA on even rows, 0x5555 on odd rows
-    return (column + row) % 2
+    return checkerboard(row) >> column & 1
 
 
 def write_save():

@@ -55,18 +55,29 @@ def snapshot_before(time, when):
     return max(int(np.searchsorted(time, when, side="left")) - 1, 0)
 
 
-def check(cycles, waves, cells):
+def clock_and_q(waves):
+    """Time, clock and Q bits of waves.dat, and the logic level: half the clock's high."""
     time = column(waves, "time", "waves.dat")
     clk = column(waves, "clk", "waves.dat")
     q = [column(waves, f"q{bit}", "waves.dat") for bit in range(BITS)]
-    wl = [column(waves, f"wl{row}", "waves.dat") for row in range(ROWS)]
-    q_level = np.max(clk) / 2
-    if q_level <= 0:
+    level = np.max(clk) / 2
+    if level <= 0:
         raise DataError("waves.dat: clk never rises")
+    return time, clk, q, level
 
+
+def cell_states(cells):
+    """Time, the stored node of every cell as [row, bit, sample], and half the cell supply."""
     cell_time = column(cells, "time", "cells.dat")
     cell = np.array([[column(cells, f"r{row}c{bit}", "cells.dat") for bit in range(BITS)] for row in range(ROWS)])
     cell_level = np.max(cells["vdd"]) / 2 if "vdd" in cells else np.max(cell) / 2
+    return cell_time, cell, cell_level
+
+
+def check(cycles, waves, cells):
+    time, clk, q, q_level = clock_and_q(waves)
+    wl = [column(waves, f"wl{row}", "waves.dat") for row in range(ROWS)]
+    cell_time, cell, cell_level = cell_states(cells)
 
     kinds = accesses(cycles)
     starts, ends = cycle_windows(rising_edges(time, clk), len(cycles), time[-1])

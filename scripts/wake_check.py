@@ -8,31 +8,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pattern_check import BITS, ROWS, accesses, cycle_windows, word  # noqa: E402
-from waves import DataError, column, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
-
-
-def checker(row):
-    """Preset data of a row, as the benches' initial conditions set it."""
-    return 0xAAAA if row % 2 == 0 else 0x5555
+from make_sequences import checkerboard  # noqa: E402
+from pattern_check import BITS, ROWS, accesses, cell_states, clock_and_q, cycle_windows, word  # noqa: E402
+from waves import DataError, column, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
 
 
 def crossings(time, signal, level):
     """Times where signal crosses level in either direction, interpolated."""
     above = signal > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossing_times(time, signal, level, np.nonzero(above[:-1] != above[1:])[0])
 
 
 def check(cycles, waves, cells):
-    time = column(waves, "time", "waves.dat")
-    clk = column(waves, "clk", "waves.dat")
+    time, clk, q, level = clock_and_q(waves)
     sleepb = column(waves, "sleepb", "waves.dat")
-    q = [column(waves, f"q{bit}", "waves.dat") for bit in range(BITS)]
-    level = np.max(clk) / 2
-    if level <= 0:
-        raise DataError("waves.dat: clk never rises")
 
     kinds = accesses(cycles)
     if "write" in kinds:
@@ -45,7 +34,8 @@ def check(cycles, waves, cells):
     errors = []
     for line in reads:
         got = word(time, q, ends[line], level)
-        errors.append(bin(got ^ checker(cycles[line][3])).count("1"))
+        # the benches preset the checkerboard of the pattern's first pass
+        errors.append(bin(got ^ checkerboard(cycles[line][3])).count("1"))
 
     # first read: from the last release of SLEEPB before it to the last Q edge before its strobe
     first = reads[0]
@@ -59,10 +49,8 @@ def check(cycles, waves, cells):
     if len(edges) == 0:
         raise DataError("Q does not change in the first read, so its time is unknown")
 
-    cell_time = column(cells, "time", "cells.dat")
-    cell = np.array([[column(cells, f"r{row}c{bit}", "cells.dat") for bit in range(BITS)] for row in range(ROWS)])
-    cell_level = np.max(cell) / 2
-    preset = np.array([[checker(row) >> bit & 1 for bit in range(BITS)] for row in range(ROWS)], dtype=bool)
+    cell_time, cell, cell_level = cell_states(cells)
+    preset = np.array([[checkerboard(row) >> bit & 1 for bit in range(BITS)] for row in range(ROWS)], dtype=bool)
     lost = (cell[:, :, -1] > cell_level) != preset
     if cell_time[-1] < ends[reads[-1]] - 1e-12:
         raise DataError("cells.dat ends before the last read")

@@ -98,7 +98,11 @@ def rising_edges(time, signal):
     """Times where signal crosses half its maximum upward, interpolated."""
     level = np.max(signal) / 2
     above = signal >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return crossing_times(time, signal, level, np.nonzero(~above[:-1] & above[1:])[0])
+
+
+def crossing_times(time, signal, level, index):
+    """Times where signal crosses level between samples index and index + 1, interpolated."""
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
