@@ -130,11 +130,11 @@ and the macro benches a 250 ps step ceiling.
 
 | Bench | Runs in CI | CPU time of the longest run | Plan's budget |
 |---|---|---|---|
-| pattern (77 cycles at 10 ns) | 11 | 1,344 s | 900 s |
-| access (7 cycles) | 2 | 181 s | 300 s |
-| supply (11 cycles at 20 ns) | 1 | 301 s | 300 s |
-| sleep (19 cycles at 8 ns) | 1 | 664 s | 300 s |
-| wake (4 cycles) | 2 | 352 s | 300 s |
+| pattern (77 cycles at 10 ns) | 11 | 1,357 s | 900 s |
+| access (7 cycles) | 2 | 204 s | 300 s |
+| supply (11 cycles at 20 ns) | 1 | 321 s | 300 s |
+| sleep (19 cycles at 8 ns) | 1 | 685 s | 300 s |
+| wake (4 cycles) | 2 | 372 s | 300 s |
 | sense (column and replica, 30 samples) | 30 | 35 s | |
 | write (one column) | 6 | 3 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | |
@@ -143,7 +143,7 @@ The run-time probe of the plan (`make probe`, four accesses after the wake cycle
 took 174 s: 3,793 Newton iterations, 3,539 of them in the transient (about 590 a 10 ns cycle at
 27 ms each) and about 70 s for the operating point. The pattern run is over its 15-minute budget
 by about 50%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
-2,525 s of wall time (42 minutes) on eight cores, against the 30 minutes that CI aims at.
+2,601 s of wall time (43 minutes) on eight cores, against the 30 minutes that CI aims at.
 
 ## Using it
 
