@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak clean
+.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense clean
 
 all: cells rtl
 
@@ -57,6 +57,18 @@ probe: all $(VENV)/bin/python build/extra.toml
 cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
+
+# 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
+SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
+SAMPLE_CORES ?= 2
+
+samples: samples-snm samples-sense
+
+samples-snm: cells $(VENV)/bin/python
+	$(SAMPLE_RUN) --out build/samples/snm snm
+
+samples-sense: cells $(VENV)/bin/python
+	$(SAMPLE_RUN) --out build/samples/sense sense --corner ss --at vdd=0.9
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * pattern: checkerboard and inverse with row-change hazards, controller co-simulated
 
-.param period = 10n
+.param period = 8n
 .param first_edge = 10n
 .model controller_cosim d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/pattern.seq"]
@@ -11,7 +11,7 @@
 .include $ROOT/benches/cells_zero.inc
 
 .control
-tran 0.5n 790n 0 250p
+tran 0.5n 546n 0 250p
 rusage all
 meas tran vddp_min min v(xdut.vddp) from=10n
 echo "vddp_min_v = $&vddp_min"

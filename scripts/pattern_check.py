@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_sequences import ROWS as PRESET_ROWS, checkerboard  # noqa: E402
 from waves import DataError, column, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
 
 ROWS = 16
@@ -74,7 +75,7 @@ def cell_states(cells):
     return cell_time, cell, cell_level
 
 
-def check(cycles, waves, cells):
+def check(cycles, waves, cells, preset=None):
     time, clk, q, q_level = clock_and_q(waves)
     wl = [column(waves, f"wl{row}", "waves.dat") for row in range(ROWS)]
     cell_time, cell, cell_level = cell_states(cells)
@@ -82,7 +83,7 @@ def check(cycles, waves, cells):
     kinds = accesses(cycles)
     starts, ends = cycle_windows(rising_edges(time, clk), len(cycles), time[-1])
 
-    written = {}
+    written = dict(preset or {})
     bit_errors = 0
     reads_checked = 0
     flipped = set()
@@ -135,13 +136,15 @@ def check(cycles, waves, cells):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sequence", type=Path)
+    parser.add_argument("--preset", choices=["checker"], help="data that the bench's initial conditions put in the cells")
     args = parser.parse_args()
+    preset = {row: checkerboard(row) for row in range(PRESET_ROWS)} if args.preset == "checker" else None
     try:
         folder = run_folder()
         cycles = read_sequence(args.sequence)
         waves = read_wrdata(folder / "waves.dat")
         cells = read_wrdata(folder / "cells.dat")
-        report(check(cycles, waves, cells))
+        report(check(cycles, waves, cells, preset))
     except DataError as error:
         fail(str(error))
 

@@ -210,3 +210,13 @@ def test_accesses_follow_the_controller_sleep_rules(tmp_path):
     # line 2 sleeps; line 3's falling-edge wake lets line 3 itself run
     path.write_text("1 0 0 0 0\n1 1 0 1 aaaa\n0 0 1 0 0\n1 0 0 1 0\n0 0 1 0 0\n0 0 1 0 0\n1 1 1 2 5555\n")
     assert accesses(read_sequence(path)) == [None, "write", None, "read", None, None, None]
+
+
+def test_preset_data_stands_for_an_earlier_write(tmp_path):
+    path = tmp_path / "preset.seq"
+    path.write_text("# test\n0 0 0 0 0\n1 0 0 5 0\n1 1 0 5 ffff\n1 0 0 5 0\n")
+    cycles = read_sequence(path)
+    waves, cells = synthesize(cycles)
+    assert check(cycles, waves, cells)["bit_errors"] == 16
+    assert check(cycles, waves, cells, preset={5: 0x0000})["bit_errors"] == 0
+    assert check(cycles, waves, cells, preset={5: 0xAAAA})["bit_errors"] == 8

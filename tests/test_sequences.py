@@ -16,8 +16,8 @@ def test_committed_cases_match_the_generator(tmp_path):
 
 
 def test_every_read_row_was_written_first():
-    # the sleep and wake benches preset the cells and only read
-    for name in set(make_sequences.SEQUENCES) - {"sleep", "wake"}:
+    # the sleep, wake and supply benches preset the cells
+    for name in set(make_sequences.SEQUENCES) - {"sleep", "wake", "supply"}:
         written = set()
         for en, we, _, row, _ in read_sequence(ROOT / "tests" / "cases" / f"{name}.seq"):
             if en and we:
@@ -28,7 +28,6 @@ def test_every_read_row_was_written_first():
 
 def test_pattern_is_a_checkerboard_and_its_inverse():
     cycles = make_sequences.pattern()
-    assert len(cycles) < 80
     assert cycles[0] == make_sequences.WAKE
     first, second = cycles[1:33], cycles[33:65]
     for inverse, phase in ((0, first), (0xFFFF, second)):
@@ -40,12 +39,16 @@ def test_pattern_is_a_checkerboard_and_its_inverse():
         assert all(cycle[:2] == (1, 0) for cycle in phase[16:])
 
 
-def test_hazard_pairs_use_inverse_data_on_consecutive_cycles():
-    cycles = make_sequences.pattern()[65:]
-    for index, (first, second) in enumerate(make_sequences.HAZARD_PAIRS):
-        block = cycles[4 * index: 4 * index + 4]
-        assert [(cycle[1], cycle[3]) for cycle in block] == [(1, first), (1, second), (0, first), (0, second)]
-        assert block[0][4] ^ block[1][4] == 0xFFFF
+def test_hazard_pairs_come_on_consecutive_cycles():
+    cycles = make_sequences.pattern()
+    assert len(cycles) == 65
+    pairs = list(zip(cycles, cycles[1:]))
+    for first, second in make_sequences.HAZARD_PAIRS:
+        changes = [(a, b) for a, b in pairs if a[0] and b[0] and (a[3], b[3]) == (first, second)]
+        assert changes, (first, second)
+        assert all(a[4] ^ b[4] == 0xFFFF for a, b in changes if a[1] and b[1]), (first, second)
+    kinds = [(a[1], b[1]) for a, b in pairs if a[0] and b[0]]
+    assert {(1, 1), (1, 0), (0, 1), (0, 0)} <= set(kinds)
 
 
 def test_access_reads_toggle_every_bit():
@@ -70,3 +73,14 @@ def test_sleep_and_wake_start_asleep_then_read():
         wake = asleep.index(False)
         assert wake >= 2 and not any(asleep[wake:])
         assert all(cycle[:2] == (1, 0) for cycle in cycles[wake:])
+
+
+def test_supply_alternates_reads_and_writes_that_flip_the_preset():
+    cycles = make_sequences.supply()
+    assert cycles[0] == make_sequences.WAKE
+    accesses = cycles[1:]
+    assert [cycle[1] for cycle in accesses] == [0, 1, 0, 1]
+    for read, write in zip(accesses[::2], accesses[1::2]):
+        assert read[3] == write[3]
+        assert write[4] == make_sequences.checkerboard(write[3]) ^ 0xFFFF
+    assert accesses[0][3] != accesses[2][3]
