@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense clean
+.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense crossings clean
 
 all: cells rtl
 
@@ -69,6 +69,31 @@ samples-snm: cells $(VENV)/bin/python
 
 samples-sense: cells $(VENV)/bin/python
 	$(SAMPLE_RUN) --out build/samples/sense sense --corner ss --at vdd=0.9
+
+# supply and capacitor crossings outside CI, recorded in doc/recorded_runs.md
+# The cap corner scales the MIM capacitors and the wire estimates together, so the assist share
+# is run with the transistor corner's opposite.
+CROSS_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/crossings.toml
+CROSS_SUPPLIES = ss_vddl_high ff_vddl_low fs_vdd_high sf_vdd_high
+CROSS_BENCHES = write wake sense
+CROSS_JOBS ?= 2
+
+build/crossings.toml: signoff/bitline.toml
+	@mkdir -p build
+	printf 'include = "signoff/bitline.toml"\n' > $@
+	printf '[[corner]]\nname = "ss_vddl_high"\nprocess = "ss"\nvdd = 0.9\ntemp = -40\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = {vddl = 1.32}\n' >> $@
+	printf '[[corner]]\nname = "ff_vddl_low"\nprocess = "ff"\nvdd = 0.9\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "fs_vdd_high"\nprocess = "fs"\nvdd = 1.32\ntemp = 85\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "sf_vdd_high"\nprocess = "sf"\nvdd = 1.32\ntemp = -40\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "ss_cap_low"\nprocess = "ss"\nvdd = 0.9\ntemp = -40\nres = "wcs"\ncap = "bcs"\nhbt = "wcs"\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "ff_cap_high"\nprocess = "ff"\nvdd = 0.9\ntemp = 85\nres = "bcs"\ncap = "wcs"\nhbt = "bcs"\nparams = {vddl = 1.32}\n' >> $@
+
+crossings: all $(VENV)/bin/python build/crossings.toml
+	@mkdir -p build/crossings
+	( for corner in $(CROSS_SUPPLIES); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done; \
+	  echo "write ss_cap_low"; echo "write ff_cap_high" ) | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c '$(CROSS_RUN) $$0 --corner $$1 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	  echo "$$0 $$1: $$(tail -n 1 build/crossings/$$0-$$1.log)"'
 
 clean:
 	rm -rf build

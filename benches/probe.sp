@@ -1,6 +1,6 @@
 * probe: four accesses on the whole macro, for its CPU time and iterations
 
-.param period = 10n
+.param period = 8n
 .param first_edge = 10n
 .model controller_cosim d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/probe.seq"]
@@ -11,7 +11,7 @@
 .include $ROOT/benches/cells_zero.inc
 
 .control
-tran 0.5n 60n 0 250p
+tran 0.5n 50n 0 250p
 rusage all
 meas tran vddp_min min v(xdut.vddp) from=10n
 echo "vddp_min_v = $&vddp_min"

@@ -1,0 +1,69 @@
+# Recorded runs
+
+These runs are made outside CI by the make targets named in each section, on the schematic,
+one thread a run. Their figures are copied here by hand from the run folders under build/.
+
+## Cost of a macro run
+
+The whole macro is about 3,150 PSP transistors plus the kit buffers that feed it. With the KLU
+solver each Newton iteration costs about 21 ms at ss, 0.90 V, of which the device load is 94%,
+so the cost per iteration is set by the device count (about 6 us a device). The levers are the
+number of cycles and the time points in each, not the solver settings.
+
+Probe bench (`make probe`), four accesses, ss, 0.90 V, -40 C, KLU:
+
+| Change | Transient iterations | Note |
+|---|---|---|
+| 10 ns clock, 250 ps step ceiling | 3,588 | 868 time points, 196 rejected, 113.5 s in all |
+| 8 ns clock | 3,224 | about 10% fewer a cycle, no bit error |
+| 1 ns step ceiling | 3,550 | no gain |
+| abstol 1e-10 | 3,220 | no gain over the 8 ns clock |
+| vntol 1e-5 | 3,195 | no gain over the 8 ns clock |
+| 1 ps bridge edge | 3,342 | worse |
+
+So the pattern runs at an 8 ns clock and folds the hazard pairs into its own order (64 accesses
+after the wake line), and the supply bench measures two read and write pairs from a preset
+checkerboard instead of a written one.
+
+The operating point costs more than its iteration count suggests. On the probe bench at tt,
+1.2 V it took 365 iterations and 47 s of the run's 120 s, about 130 ms an iteration, while a
+transient iteration costs about 19 ms. Dynamic gmin stepping is needed every time (itl1 500 and
+noopiter gave 294 iterations and the same time), and an `op` alone on the same deck, without
+the initial conditions and the co-simulation, took 210 iterations in 5 s. The transient's time
+points were unchanged to the digit with trtol 20 (before or after `klu` in the option line) and
+with itl4 25, so truncation error and Newton failures do not set the step. reltol 5e-3 cut
+transient iterations by 23% but the transient time by only about 8%, within the noise of a
+loaded machine, and a clock from a smooth behavioural source instead of a pulse gave 836 time
+points against 887 but more iterations. None of these went into the benches.
+
+| Run | Transient iterations | Time points (rejected) | CPU s |
+|---|---|---|---|
+| pattern, tt, 1.2 V, 27 C (65 lines at 8 ns) | 46,981 | 11,924 (2,552) | 1,078 |
+| supply, tt, 1.2 V, 27 C (5 lines at 20 ns) | 5,028 | 1,663 (152) | 175 |
+| probe, tt, 1.2 V, 27 C (5 lines at 8 ns) | 3,369 | 887 (178) | 120 |
+
+Within a cycle of the pattern the time points gather at the rising edge, in the access
+(0.75 to 1.75 ns after the edge) and for 2 ns after the falling edge, where the access ends,
+the bitlines are restored and the next address and data enter the transparent latches. The
+falling-edge half takes more points than the access itself.
+
+## 300-sample runs
+
+`make samples-snm`: the snm bench with 300 samples and seed 2 at every corner and both
+temperature ends, 0.90 V (3,000 runs).
+
+| Corner | Mean | Sigma | Mean - 3 sigma | Least sample |
+|---|---|---|---|---|
+| tt -40 C | 194.4 mV | 11.9 | 158.6 | 159.1 |
+| tt 85 C | 157.8 | 11.8 | 122.4 | 122.9 |
+| ss -40 C | 214.5 | 11.9 | 178.9 | 180.2 |
+| ss 85 C | 186.5 | 11.9 | 151.0 | 151.7 |
+| ff -40 C | 171.2 | 11.9 | 135.5 | 135.7 |
+| ff 85 C | 128.6 | 11.8 | 93.2 | 94.0 |
+| sf -40 C | 216.2 | 12.0 | 180.2 | 180.6 |
+| sf 85 C | 182.2 | 11.9 | 146.4 | 146.8 |
+| fs -40 C | 173.6 | 11.8 | 138.2 | 138.7 |
+| fs 85 C | 134.3 | 11.7 | 99.2 | 99.9 |
+
+The row read_snm is met at every corner (worst 93.2 mV at ff, 85 C, against 60), and so is
+the plan's 90 mV. The 30-sample CI run with seed 1 gave 86.8 mV at the same corner.
