@@ -11,6 +11,9 @@
 .include $ROOT/benches/cells_zero.inc
 
 .control
+* The pattern only counts bits, so it runs at a looser reltol than the timing benches. This
+* takes about a fifth off its iterations (see Recorded runs, cost of a macro run).
+option reltol=4e-3
 tran 0.5n 546n 0 250p
 rusage all
 meas tran vddp_min min v(xdut.vddp) from=10n

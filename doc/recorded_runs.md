@@ -34,13 +34,18 @@ points were unchanged to the digit with trtol 20 (before or after `klu` in the o
 with itl4 25, so truncation error and Newton failures do not set the step. reltol 5e-3 cut
 transient iterations by 23% but the transient time by only about 8%, within the noise of a
 loaded machine, and a clock from a smooth behavioural source instead of a pulse gave 836 time
-points against 887 but more iterations. None of these went into the benches.
+points against 887 but more iterations. bypass=1 changed nothing either. The operating point's cost comes with the initial conditions:
+the same deck with every `.ic` turned into a `.nodeset` took 246 iterations and 17 s, but a
+node set does not pin a bistable cell to its preset data, so the benches keep `.ic`. None of
+these went into the benches.
 
 | Run | Transient iterations | Time points (rejected) | CPU s |
 |---|---|---|---|
 | pattern, tt, 1.2 V, 27 C (65 lines at 8 ns) | 46,981 | 11,924 (2,552) | 1,078 |
 | supply, tt, 1.2 V, 27 C (5 lines at 20 ns) | 5,028 | 1,663 (152) | 175 |
 | probe, tt, 1.2 V, 27 C (5 lines at 8 ns) | 3,369 | 887 (178) | 120 |
+| probe, reltol 4e-3, run beside the line above | 2,749 | 676 (106) | 97 |
+| pattern, tt, 1.2 V, 27 C, reltol 4e-3 | 38,256 | 8,914 (1,603) | 872 |
 
 Within a cycle of the pattern the time points gather at the rising edge, in the access
 (0.75 to 1.75 ns after the edge) and for 2 ns after the falling edge, where the access ends,
