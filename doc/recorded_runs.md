@@ -34,7 +34,9 @@ points were unchanged to the digit with trtol 20 (before or after `klu` in the o
 with itl4 25, so truncation error and Newton failures do not set the step. reltol 5e-3 cut
 transient iterations by 23% but the transient time by only about 8%, within the noise of a
 loaded machine, and a clock from a smooth behavioural source instead of a pulse gave 836 time
-points against 887 but more iterations. bypass=1 changed nothing either. The operating point's cost comes with the initial conditions:
+points against 887 but more iterations. bypass=1 changed nothing either, nor did a damped trapezoid (xmu 0.4 and 0.3), although the
+stored waves show trapezoidal ringing of about 67 mV on the latch enables and the devices'
+internal gate nodes after each falling edge. The operating point's cost comes with the initial conditions:
 the same deck with every `.ic` turned into a `.nodeset` took 246 iterations and 17 s, but a
 node set does not pin a bistable cell to its preset data, so the benches keep `.ic`. None of
 these went into the benches.
