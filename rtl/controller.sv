@@ -1,10 +1,10 @@
 // Access controller of the bro-bitline SRAM macro.
-// Requests are taken through latches that are transparent while clk is low, so the
-// address, data and the level enables (WREN, ASSIST, RSTART, RSEL) settle in the low
-// phase and hold through the high phase. Only WLEN, a latch-based clock gate, and PRE,
-// its complement, switch at the rising edge that starts an access. Sleep is entered at
-// a rising edge and left at a falling edge, and in sleep every macro input is driven low.
-// Reset leaves the macro asleep, so it keeps its data until the first wake.
+// Requests pass through latches that are transparent while clk is low, so the address,
+// data and level enables (WREN, ASSIST, RSTART, RSEL) settle in the low phase, and WLEN
+// is a latch-based clock gate that fires at the rising edge. SLEEPB falls at a rising edge
+// that starts no access and rises as soon as the request latch sees sleep_req low. ready
+// follows at the next rising edge, and an access starts only at an edge where ready was
+// already high, so the macro gets at least one whole period of wake before its first WLEN.
 
 `timescale 1ps/1ps
 
@@ -29,72 +29,63 @@ module controller (
     output logic        SLEEPB
 );
 
-    logic        en_latch;
     logic        we_latch;
     logic        lowv_latch;
+    logic        wake_latch;
+    logic        start_latch;
     logic [3:0]  addr_latch;
     logic [15:0] din_latch;
+    logic        awake;
 
-    logic sleep_toggle;
-    logic wake_toggle;
-    logic asleep;
-    logic awake;
-
-    // Input latches
+    // Request latches
+    // wake_latch holds the inverse of sleep_req, so that every storage element resets to 0.
     always_latch begin
         if (!rst_n) begin
-            en_latch   <= 1'b0;
-            we_latch   <= 1'b0;
-            lowv_latch <= 1'b0;
-            addr_latch <= '0;
-            din_latch  <= '0;
+            we_latch    <= 1'b0;
+            lowv_latch  <= 1'b0;
+            wake_latch  <= 1'b0;
+            start_latch <= 1'b0;
+            addr_latch  <= '0;
+            din_latch   <= '0;
         end else if (!clk) begin
-            en_latch   <= en;
-            we_latch   <= we;
-            lowv_latch <= lowv;
-            addr_latch <= addr;
-            din_latch  <= din;
+            we_latch    <= we;
+            lowv_latch  <= lowv;
+            wake_latch  <= !sleep_req;
+            start_latch <= en && ready;
+            addr_latch  <= addr;
+            din_latch   <= din;
         end
     end
 
-    // Sleep state
-    // Entry is decided at a rising edge and exit at a falling edge, so each edge owns one
-    // toggle flop and the state is their XOR. Only one of them changes at a time.
-    assign asleep = sleep_toggle ^ wake_toggle;
-    assign awake  = ~asleep;
-
+    // Ready and sleep state
+    // An access accepted together with sleep_req keeps the macro awake for its cycle, and
+    // ready has already fallen, so the macro sleeps at the next rising edge.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            sleep_toggle <= 1'b1;
-        else if (awake && sleep_req && !en_latch)
-            sleep_toggle <= ~sleep_toggle;
-    end
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            wake_toggle <= 1'b0;
-        else if (asleep && !sleep_req)
-            wake_toggle <= ~wake_toggle;
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             ready <= 1'b0;
-        else
-            ready <= awake && !(sleep_req && !en_latch);
+            awake <= 1'b0;
+        end else begin
+            ready <= wake_latch;
+            awake <= wake_latch || start_latch;
+        end
     end
+
+    // SLEEPB
+    // awake only falls at a rising edge with wake_latch low, and the latch is closed for the
+    // high phase, so SLEEPB falls cleanly there. It rises with wake_latch in the low phase,
+    // which assumes that sleep_req, like every request, does not glitch there.
+    assign SLEEPB = awake || wake_latch;
 
     // Macro inputs
-    // en_latch is closed while clk is high, and the sleep state only changes at a rising
-    // edge when en_latch is low, so the gate below cannot glitch.
-    assign WLEN   = clk & en_latch & awake;
-    assign PRE    = awake & ~WLEN;
-    assign WREN   = awake & en_latch & we_latch;
-    assign ASSIST = awake & en_latch & we_latch & lowv_latch;
-    assign RSTART = awake & en_latch & ~we_latch;
-    assign RSEL   = awake & lowv_latch;
-    assign A      = awake ? addr_latch : 4'h0;
-    assign D      = awake ? din_latch : 16'h0000;
-    assign SLEEPB = awake;
+    // start_latch is closed while clk is high, so WLEN is a clean gated clock. The level
+    // enables change only in the low phase, and start_latch is low in sleep, so they are low.
+    assign WLEN   = clk && start_latch;
+    assign PRE    = SLEEPB && !WLEN;
+    assign WREN   = start_latch && we_latch;
+    assign ASSIST = start_latch && we_latch && lowv_latch;
+    assign RSTART = start_latch && !we_latch;
+    assign RSEL   = SLEEPB && lowv_latch;
+    assign A      = SLEEPB ? addr_latch : 4'h0;
+    assign D      = SLEEPB ? din_latch : 16'h0000;
 
 endmodule

@@ -10,9 +10,9 @@ ROWS = 16
 HAZARD_PAIRS = [(3, 4), (7, 8), (15, 0)]
 SLEEP_CYCLES = 3
 
-# The controller leaves reset asleep and wakes at a falling edge that sees sleep_req low.
-# Line 0 has no falling edge before it, so every sequence that starts awake opens with
-# this idle line.
+# The controller leaves reset asleep, wakes when its request latch sees sleep_req low and
+# takes an access only at a rising edge where ready was already high. Every sequence that
+# starts awake therefore opens with this idle line.
 WAKE = (0, 0, 0, 0, 0)
 SLEEP = (0, 0, 1, 0, 0)
 
@@ -55,13 +55,17 @@ def probe():
 
 
 def sleep():
-    # data preset by the bench, leakage taken while asleep, then every row read back
-    return [SLEEP] * SLEEP_CYCLES + [read(row) for row in range(ROWS)]
+    # Leakage is taken in the first sleep. The write then comes with sleep_req already high,
+    # so the macro sleeps at the very next edge, and every row is read back after a second wake.
+    written = checkerboard(0, inverse=True)
+    return ([SLEEP] * SLEEP_CYCLES + [WAKE, (1, 1, 1, 0, written), SLEEP, WAKE]
+            + [read(row) for row in range(ROWS)])
 
 
 def wake():
-    # the first read comes at the rising edge right after the wake
-    return [SLEEP] * 2 + [read(0), read(1)]
+    # sleep_req falls just after a rising edge, the latest phase to wake from, and the read
+    # waits at the user's side until ready has been seen high
+    return [SLEEP, WAKE, read(0), read(1)]
 
 
 SEQUENCES = {"pattern": pattern, "access": access, "supply": supply, "probe": probe,

@@ -9,8 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from make_sequences import checkerboard  # noqa: E402
-from pattern_check import BITS, ROWS, accesses, cell_states, clock_and_q, cycle_windows, word  # noqa: E402
-from waves import DataError, column, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
+from pattern_check import BITS, ROWS, cell_states, clock_and_q, cycle_windows, word  # noqa: E402
+from waves import DataError, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
+
+# The player presents each sequence line this long after the rising clock edge at the
+# controller's clock input (OUTPUT_PS in benches/player.sv), so a line's sleep_req changes then.
+REQUEST_DELAY = 100e-12
 
 
 def crossings(time, signal, level):
@@ -19,47 +23,66 @@ def crossings(time, signal, level):
     return crossing_times(time, signal, level, np.nonzero(above[:-1] != above[1:])[0])
 
 
+def accepted(cycles):
+    """Per line: 'read', 'write' or None.
+
+    Line k is sampled at rising edge k. ready is high there only if line k-1 had sleep_req
+    low, and reset leaves ready low for edge 0, so an access needs both.
+    """
+    kinds = []
+    for line, (en, we, _, _, _) in enumerate(cycles):
+        ready = line > 0 and not cycles[line - 1][2]
+        kinds.append(("write" if we else "read") if en and ready else None)
+    return kinds
+
+
+def request_falls(cycles, before):
+    """Lines up to before whose sleep_req is low after a line with it high."""
+    return [line for line in range(1, before + 1) if cycles[line - 1][2] and not cycles[line][2]]
+
+
 def check(cycles, waves, cells):
     time, clk, q, level = clock_and_q(waves)
-    sleepb = column(waves, "sleepb", "waves.dat")
+    edges = rising_edges(time, clk)
+    starts, ends = cycle_windows(edges, len(cycles), time[-1])
 
-    kinds = accesses(cycles)
-    if "write" in kinds:
-        raise DataError("a preset check takes a sequence without writes")
+    kinds = accepted(cycles)
     reads = [line for line, kind in enumerate(kinds) if kind == "read"]
     if not reads:
         raise DataError("no read after wake")
-    starts, ends = cycle_windows(rising_edges(time, clk), len(cycles), time[-1])
 
+    # expected words: the preset checkerboard, then every accepted write
+    memory = {row: checkerboard(row) for row in range(ROWS)}
     errors = []
-    for line in reads:
-        got = word(time, q, ends[line], level)
-        # the benches preset the checkerboard of the pattern's first pass
-        errors.append(bin(got ^ checkerboard(cycles[line][3])).count("1"))
+    for line, kind in enumerate(kinds):
+        row, data = cycles[line][3], cycles[line][4]
+        if kind == "write":
+            memory[row] = data
+        elif kind == "read":
+            errors.append(bin(word(time, q, ends[line], level) ^ memory[row]).count("1"))
 
-    # first read: from the last release of SLEEPB before it to the last Q edge before its strobe
+    # first read: from the last fall of sleep_req before it to the last Q edge before its strobe
     first = reads[0]
-    releases = rising_edges(time, sleepb)
-    releases = releases[releases < starts[first]]
-    if len(releases) == 0:
-        raise DataError("SLEEPB never rises before the first read")
-    release = releases[-1]
-    edges = np.concatenate([crossings(time, signal, level) for signal in q])
-    edges = edges[(edges > release) & (edges <= ends[first])]
-    if len(edges) == 0:
+    falls = request_falls(cycles, first)
+    if not falls:
+        raise DataError("sleep_req never falls before the first read")
+    request = starts[falls[-1] - 1] + REQUEST_DELAY
+    edges_q = np.concatenate([crossings(time, signal, level) for signal in q])
+    edges_q = edges_q[(edges_q > request) & (edges_q <= ends[first])]
+    if len(edges_q) == 0:
         raise DataError("Q does not change in the first read, so its time is unknown")
 
     cell_time, cell, cell_level = cell_states(cells)
-    preset = np.array([[checkerboard(row) >> bit & 1 for bit in range(BITS)] for row in range(ROWS)], dtype=bool)
-    lost = (cell[:, :, -1] > cell_level) != preset
     if cell_time[-1] < ends[reads[-1]] - 1e-12:
         raise DataError("cells.dat ends before the last read")
+    expected = np.array([[memory[row] >> bit & 1 for bit in range(BITS)] for row in range(ROWS)], dtype=bool)
+    lost = (cell[:, :, -1] > cell_level) != expected
 
     return {
         "retention_errors": sum(errors),
         "read_errors": errors[0],
         "reads_checked": len(reads),
-        "first_read_ns": (edges.max() - release) * 1e9,
+        "first_read_ns": (edges_q.max() - request) * 1e9,
         "cells_lost": int(lost.sum()),
     }
 

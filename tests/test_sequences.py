@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import make_sequences  # noqa: E402
+from wake_check import accepted  # noqa: E402
 from waves import read_sequence  # noqa: E402
 
 
@@ -66,13 +67,30 @@ def test_access_reads_toggle_every_bit():
             previous = memory[row]
 
 
-def test_sleep_and_wake_start_asleep_then_read():
+def test_sleep_and_wake_start_asleep_and_every_access_is_taken():
     for build in (make_sequences.sleep, make_sequences.wake):
         cycles = build()
-        asleep = [cycle == make_sequences.SLEEP for cycle in cycles]
-        wake = asleep.index(False)
-        assert wake >= 2 and not any(asleep[wake:])
-        assert all(cycle[:2] == (1, 0) for cycle in cycles[wake:])
+        assert cycles[0] == make_sequences.SLEEP
+        requested = [line for line, cycle in enumerate(cycles) if cycle[0]]
+        assert all(accepted(cycles)[line] for line in requested)
+
+
+def test_wake_reads_at_the_first_edge_allowed():
+    cycles = make_sequences.wake()
+    # sleep_req falls just after edge 0, ready rises at edge 1, the read goes at edge 2
+    assert cycles[:2] == [make_sequences.SLEEP, make_sequences.WAKE]
+    assert cycles[2][:3] == (1, 0, 0)
+
+
+def test_sleep_writes_with_the_request_then_reads_every_row():
+    cycles = make_sequences.sleep()
+    kinds = accepted(cycles)
+    writes = [line for line, kind in enumerate(kinds) if kind == "write"]
+    assert len(writes) == 1 and cycles[writes[0]][2] == 1
+    # the macro sleeps at the edge after the write, and every row is read after the next wake
+    assert cycles[writes[0] + 1] == make_sequences.SLEEP
+    assert sorted(cycles[line][3] for line, kind in enumerate(kinds) if kind == "read") == list(range(16))
+    assert all(kind == "read" for kind in kinds[writes[0] + 3:])
 
 
 def test_supply_alternates_reads_and_writes_that_flip_the_preset():
