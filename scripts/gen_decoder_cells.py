@@ -141,8 +141,8 @@ CELLS["row_driver"] = (
 
 CELLS["sleep_header"] = (
     "Periphery sleep header, VDDP decoupling and HOLD generation",
-    [("in", "SLEEPB"), ("out", "HOLD"), ("out", "HOLDB"), ("io", "VDD"), ("io", "VDDL"), ("io", "VDDP"),
-     ("io", "VSS")],
+    [("in", "SLEEPB"), ("out", "HOLD"), ("out", "HOLDB"), ("out", "WAKE"), ("io", "VDD"), ("io", "VDDL"),
+     ("io", "VDDP"), ("io", "VSS")],
     [
         p("MPV", "sbv", "SLEEPB", "VDD", 0.15, l=0.3, note="weak, only on with SLEEPB low"),
         n("MNV", "sbv", "SLEEPB", "VSS", 0.3, note="overrides MPV when VDD is above VDDL"),
@@ -150,6 +150,8 @@ CELLS["sleep_header"] = (
         n("MN2", "awake", "sbv", "VSS", 0.5, note="pulls awake low, also with VDDL lost"),
         p("MP1", "sleep", "awake", "VDD", 0.3, l=0.3, note="cross-coupled, long L for leakage"),
         p("MP2", "awake", "sleep", "VDD", 0.3, l=0.3, note="cross-coupled, off in sleep"),
+        p("MPK", "WAKE", "sleep", "VDD", 1.0, l=0.3, note="WAKE for the PCHB stage, long L for leakage"),
+        n("MNK", "WAKE", "sleep", "VSS", 0.5, note="holds WAKE low in sleep"),
         p("MPG", "hgate", "awake", "VDD", 0.5, note="turns the header off"),
         n("MNG", "hgate", "awake", "VSS", 0.5, note="turns the header on, leaks in sleep"),
         p("MHDR", "VDDP", "hgate", "VDD", 12, ng=4, note="header, 12 um is the 50 nA leakage limit"),
@@ -177,7 +179,7 @@ CELLS["sleep_header"] = (
 CELLS["access_ctrl"] = (
     "Access control: latch reopen, write and assist enables, precharge gate",
     [("in", "WLENI"), ("in", "PREI"), ("in", "DWL"), ("in", "WE"), ("in", "AST"), ("in", "HOLD"),
-     ("in", "HOLDB"), ("out", "LOPEN"), ("out", "WEN"), ("out", "ASTEN"), ("out", "PCHB"),
+     ("in", "HOLDB"), ("in", "WAKE"), ("out", "LOPEN"), ("out", "WEN"), ("out", "ASTEN"), ("out", "PCHB"),
      ("io", "VDD"), ("io", "VDDP"), ("io", "VSS")],
     [
         p("MPL", "dlow", "DWL", "VDDP", 0.3, note="pull-up 4x weaker than MNL, trips near Vtn"),
@@ -198,8 +200,10 @@ CELLS["access_ctrl"] = (
         n("MNX3", "pch", "dhigh", "VSS", 0.6, note="NOR3 pull-down"),
         p("MPC1", "c1", "HOLD", "VDD", 16, l=0.3, ng=4, b="VDD", note="HOLD at the supply end, L 0.3 for leakage"),
         p("MPC2", "PCHB", "pch", "c1", 16, ng=4, b="VDD", note="PCHB rise, 48 um of PMOS gate and 12 fF"),
-        n("MNC1", "PCHB", "pch", "VSS", 3, ng=2, note="turns precharge on"),
-        n("MNC2", "PCHB", "HOLD", "VSS", 0.5, note="holds precharge on in sleep"),
+        n("MNC1", "PCHB", "pch", "cn", 3, ng=2, note="turns precharge on"),
+        n("MNC2", "PCHB", "HOLD", "cn", 0.5, note="precharges the bitlines on wake until HOLD is released"),
+        n("MNC3", "cn", "WAKE", "VSS", 4, ng=2, note="cuts the pull-down in sleep, 4 um costs 8 nA at ff"),
+        p("MPC3", "PCHB", "WAKE", "VDD", 0.5, l=0.3, b="VDD", note="precharge off in sleep, no speed needed"),
         p("MPW1", "wenb", "WE", "VDDP", 0.5, note="WEN NAND3"),
         p("MPW2", "wenb", "WLENI", "VDDP", 0.5, note="WEN NAND3"),
         p("MPW3", "wenb", "HOLDB", "VDDP", 0.5, note="keeps WEN low until HOLD is released"),
@@ -218,7 +222,8 @@ CELLS["access_ctrl"] = (
         n("MNA", "ASTEN", "astb", "VSS", 1.5, note="ASTEN driver"),
     ],
     ["PCHB is the only stage on VDD. Precharge goes off on PRE or WLEN",
-     "and comes back only after DWL has fallen below the dlow trip point."],
+     "and comes back only after DWL has fallen below the dlow trip point.",
+     "In sleep WAKE is low and precharge is off. On wake it is on while HOLD is high."],
 )
 
 

@@ -6,7 +6,7 @@
 + VDD VDDL VSS
 
 * sleep header, VDDP and the always-on hold
-xsleep SLEEPB HOLD HOLDB VDD VDDL VDDP VSS sleep_header
+xsleep SLEEPB HOLD HOLDB WAKE VDD VDDL VDDP VSS sleep_header
 
 * timing inputs, shifted but never latched
 xlwlen WLEN wleni VDDL VDDP VSS level_in
@@ -65,7 +65,7 @@ xlrsel RSEL rsels VDDL VDDP VSS level_in
 xkrsel rsels rsel lopen VDDP VSS ctrl_latch
 
 * access sequencing
-xctl wleni prei DWL we ast HOLD HOLDB lopen WEN ASTEN PCHB VDD VDDP VSS access_ctrl
+xctl wleni prei DWL we ast HOLD HOLDB WAKE lopen WEN ASTEN PCHB VDD VDDP VSS access_ctrl
 
 * decoder
 xdec al0 al1 al2 al3 wleni HOLD HOLDB
