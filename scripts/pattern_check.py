@@ -16,21 +16,16 @@ BITS = 16
 
 
 def accesses(cycles):
-    """Per line: 'read', 'write' or None, following the controller's sleep rules.
+    """Per line: 'read', 'write' or None, following the controller's acceptance rule.
 
-    Reset leaves the controller asleep. Line k is presented after rising edge k-1, so the
-    falling edge of that cycle sees its sleep_req and wakes the controller in time for edge k.
-    Line 0 has no falling edge before it. The controller sleeps at a rising edge whose line
-    has sleep_req and no access.
+    Line k is presented after rising edge k-1 and sampled at edge k. The controller takes it
+    only if ready was already high there, which needs sleep_req low on line k-1, and reset
+    leaves ready low for edge 0. sleep_req on line k itself does not stop its access.
     """
     kinds = []
-    asleep = True
-    for line, (en, we, sleep, _, _) in enumerate(cycles):
-        if line > 0 and asleep and not sleep:
-            asleep = False
-        kinds.append(("write" if we else "read") if en and not asleep else None)
-        if not asleep and sleep and not en:
-            asleep = True
+    for line, (en, we, _, _, _) in enumerate(cycles):
+        ready = line > 0 and not cycles[line - 1][2]
+        kinds.append(("write" if we else "read") if en and ready else None)
     return kinds
 
 

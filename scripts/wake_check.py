@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from make_sequences import checkerboard  # noqa: E402
-from pattern_check import BITS, ROWS, cell_states, clock_and_q, cycle_windows, word  # noqa: E402
-from waves import DataError, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
+from pattern_check import BITS, ROWS, accesses, cell_states, clock_and_q, cycle_windows, word  # noqa: E402
+from waves import DataError, column, crossing_times, fail, read_sequence, read_wrdata, report, rising_edges, run_folder  # noqa: E402
 
 # The player presents each sequence line this long after the rising clock edge at the
 # controller's clock input (OUTPUT_PS in benches/player.sv), so a line's sleep_req changes then.
@@ -23,19 +23,6 @@ def crossings(time, signal, level):
     return crossing_times(time, signal, level, np.nonzero(above[:-1] != above[1:])[0])
 
 
-def accepted(cycles):
-    """Per line: 'read', 'write' or None.
-
-    Line k is sampled at rising edge k. ready is high there only if line k-1 had sleep_req
-    low, and reset leaves ready low for edge 0, so an access needs both.
-    """
-    kinds = []
-    for line, (en, we, _, _, _) in enumerate(cycles):
-        ready = line > 0 and not cycles[line - 1][2]
-        kinds.append(("write" if we else "read") if en and ready else None)
-    return kinds
-
-
 def request_falls(cycles, before):
     """Lines up to before whose sleep_req is low after a line with it high."""
     return [line for line in range(1, before + 1) if cycles[line - 1][2] and not cycles[line][2]]
@@ -46,7 +33,7 @@ def check(cycles, waves, cells):
     edges = rising_edges(time, clk)
     starts, ends = cycle_windows(edges, len(cycles), time[-1])
 
-    kinds = accepted(cycles)
+    kinds = accesses(cycles)
     reads = [line for line, kind in enumerate(kinds) if kind == "read"]
     if not reads:
         raise DataError("no read after wake")
@@ -72,6 +59,19 @@ def check(cycles, waves, cells):
     if len(edges_q) == 0:
         raise DataError("Q does not change in the first read, so its time is unknown")
 
+    # the wake that serves the first read: the last release of SLEEPB before it
+    releases = rising_edges(time, column(waves, "sleepb", "waves.dat"))
+    releases = releases[releases < starts[first]]
+    if len(releases) == 0:
+        raise DataError("SLEEPB never rises before the first read")
+    release = releases[-1]
+    if release < request:
+        raise DataError("the last SLEEPB release comes before the last fall of sleep_req")
+
+    # Q must hold from the release to the first read, so SAE does not fire on the wake
+    edges_wake = np.concatenate([crossings(time, signal, level) for signal in q])
+    q_wake_changes = int(np.count_nonzero((edges_wake > release) & (edges_wake <= starts[first])))
+
     cell_time, cell, cell_level = cell_states(cells)
     if cell_time[-1] < ends[reads[-1]] - 1e-12:
         raise DataError("cells.dat ends before the last read")
@@ -83,6 +83,10 @@ def check(cycles, waves, cells):
         "read_errors": errors[0],
         "reads_checked": len(reads),
         "first_read_ns": (edges_q.max() - request) * 1e9,
+        "first_read_clock_to_q_ns": (edges_q.max() - starts[first]) * 1e9,
+        "request_to_release_ns": (release - request) * 1e9,
+        "release_to_first_read_ns": (starts[first] - release) * 1e9,
+        "q_wake_changes": q_wake_changes,
         "cells_lost": int(lost.sum()),
     }
 

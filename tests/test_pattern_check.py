@@ -206,10 +206,12 @@ def test_command_line_fails(tmp_path, sequence, damage):
 def test_accesses_follow_the_controller_sleep_rules(tmp_path):
     from pattern_check import accesses
     path = tmp_path / "s.seq"
-    # line 0 cannot run (asleep from reset, no falling edge before it); line 1 runs;
-    # line 2 sleeps; line 3's falling-edge wake lets line 3 itself run
-    path.write_text("1 0 0 0 0\n1 1 0 1 aaaa\n0 0 1 0 0\n1 0 0 1 0\n0 0 1 0 0\n0 0 1 0 0\n1 1 1 2 5555\n")
-    assert accesses(read_sequence(path)) == [None, "write", None, "read", None, None, None]
+    # line 0 cannot run (ready low after reset); line 1 runs; line 2 sleeps, so line 3 finds
+    # ready low; line 4 wakes and line 5 runs; line 6 runs together with its sleep_req,
+    # and line 7 finds ready low again
+    path.write_text("1 0 0 0 0\n1 1 0 1 aaaa\n0 0 1 0 0\n1 0 0 1 0\n0 0 0 0 0\n1 0 0 1 0\n"
+                    "1 1 1 2 5555\n1 0 0 2 0\n")
+    assert accesses(read_sequence(path)) == [None, "write", None, None, None, "read", "write", None]
 
 
 def test_preset_data_stands_for_an_earlier_write(tmp_path):

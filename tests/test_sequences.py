@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import make_sequences  # noqa: E402
-from wake_check import accepted  # noqa: E402
+from pattern_check import accesses  # noqa: E402
 from waves import read_sequence  # noqa: E402
 
 
@@ -67,12 +67,16 @@ def test_access_reads_toggle_every_bit():
             previous = memory[row]
 
 
-def test_sleep_and_wake_start_asleep_and_every_access_is_taken():
-    for build in (make_sequences.sleep, make_sequences.wake):
+def test_every_requested_access_is_taken():
+    for name, build in make_sequences.SEQUENCES.items():
         cycles = build()
-        assert cycles[0] == make_sequences.SLEEP
         requested = [line for line, cycle in enumerate(cycles) if cycle[0]]
-        assert all(accepted(cycles)[line] for line in requested)
+        assert requested and all(accesses(cycles)[line] for line in requested), name
+
+
+def test_sleep_and_wake_start_asleep():
+    for build in (make_sequences.sleep, make_sequences.wake):
+        assert build()[0] == make_sequences.SLEEP
 
 
 def test_wake_reads_at_the_first_edge_allowed():
@@ -82,15 +86,14 @@ def test_wake_reads_at_the_first_edge_allowed():
     assert cycles[2][:3] == (1, 0, 0)
 
 
-def test_sleep_writes_with_the_request_then_reads_every_row():
+def test_sleep_reads_every_row_after_one_wake():
     cycles = make_sequences.sleep()
-    kinds = accepted(cycles)
-    writes = [line for line, kind in enumerate(kinds) if kind == "write"]
-    assert len(writes) == 1 and cycles[writes[0]][2] == 1
-    # the macro sleeps at the edge after the write, and every row is read after the next wake
-    assert cycles[writes[0] + 1] == make_sequences.SLEEP
-    assert sorted(cycles[line][3] for line, kind in enumerate(kinds) if kind == "read") == list(range(16))
-    assert all(kind == "read" for kind in kinds[writes[0] + 3:])
+    kinds = accesses(cycles)
+    wake = make_sequences.SLEEP_CYCLES
+    assert cycles[:wake] == [make_sequences.SLEEP] * wake and cycles[wake] == make_sequences.WAKE
+    assert kinds[wake + 1:] == ["read"] * 16
+    # rows in order, so every read flips every bit of Q
+    assert [cycle[3] for cycle in cycles[wake + 1:]] == list(range(16))
 
 
 def test_supply_alternates_reads_and_writes_that_flip_the_preset():

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 from waves import DataError, read_sequence  # noqa: E402
-from wake_check import REQUEST_DELAY, accepted, check  # noqa: E402
+from pattern_check import accesses  # noqa: E402
+from wake_check import REQUEST_DELAY, check  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_EDGE = 10e-9
@@ -23,8 +25,9 @@ CHECKER = {row: 0xAAAA if row % 2 == 0 else 0x5555 for row in range(16)}
 
 # asleep, sleep_req falls 0.1 ns after edge 0, ready at edge 1, rows 0 and 1 read at edges 2 and 3
 WAKE = "0 0 1 0 0\n0 0 0 0 0\n1 0 0 0 0\n1 0 0 1 0\n"
-# a first wake after edge 0, asleep again from edge 3, the last wake after edge 4
-TWO_SLEEPS = "0 0 1 0 0\n0 0 0 0 0\n0 0 0 0 0\n0 0 1 0 0\n0 0 1 0 0\n0 0 0 0 0\n1 0 0 0 0\n1 0 0 1 0\n"
+# first wake after edge 0, a write with sleep_req at edge 2, asleep from edge 3, the last
+# wake after edge 3 and the first read at edge 5
+TWO_SLEEPS = ROOT / "tests" / "cases" / "wake_two_sleeps.seq"
 # a write that comes with sleep_req, a short sleep, then the written row and its neighbour read
 WRITE_THEN_SLEEP = "0 0 1 0 0\n0 0 0 0 0\n1 1 1 2 1234\n0 0 1 0 0\n0 0 0 0 0\n1 0 0 2 0\n1 0 0 3 0\n"
 
@@ -43,6 +46,21 @@ def sequence(tmp_path, text):
     return read_sequence(path)
 
 
+def sleepb_wave(cycles, time):
+    """SLEEPB by the controller's rule: awake at edge k if line k has sleep_req low or an
+    accepted access, and high in between wherever the open request latch sees sleep_req low."""
+    kinds = accesses(cycles)
+    awake = [not cycle[2] or kind is not None for cycle, kind in zip(cycles, kinds)]
+    wake_line = [not cycle[2] for cycle in cycles] + [True]
+    level = np.full_like(time, VDDL if wake_line[0] else 0.0)
+    for line in range(len(cycles)):
+        high = (time >= edge(line)) & (time < edge(line) + PERIOD / 2)
+        low = (time >= edge(line) + PERIOD / 2) & (time < edge(line + 1))
+        level[high] = VDDL if awake[line] or wake_line[line] else 0.0
+        level[low] = VDDL if awake[line] or wake_line[line + 1] else 0.0
+    return level
+
+
 def synthesize(cycles, read_data=None, settle=None, memory=None):
     """Q starts at 0x5555 and takes each accepted read's word along ramps from settle[line][bit].
 
@@ -54,12 +72,13 @@ def synthesize(cycles, read_data=None, settle=None, memory=None):
     final.update(memory or {})
     time = np.arange(0, edge(len(cycles)) + 1e-12, STEP)
     phase = (time - FIRST_EDGE) % PERIOD
-    waves = {"time": time, "clk": np.where((time >= FIRST_EDGE) & (phase < PERIOD / 2), VDDL, 0.0)}
+    waves = {"time": time, "clk": np.where((time >= FIRST_EDGE) & (phase < PERIOD / 2), VDDL, 0.0),
+             "sleepb": sleepb_wave(cycles, time)}
 
     stored = dict(CHECKER)
     previous = 0x5555
     q = {bit: np.full_like(time, VDDL * (previous >> bit & 1)) for bit in range(16)}
-    for line, kind in enumerate(accepted(cycles)):
+    for line, kind in enumerate(accesses(cycles)):
         row, data = cycles[line][3], cycles[line][4]
         if kind == "write":
             stored[row] = data
@@ -84,15 +103,39 @@ def test_clean_wake(tmp_path):
     figures = check(cycles, *synthesize(cycles))
     # request at 10.1 ns, first read edge at 30 ns, Q ramps from 32 ns and is at 50% 50 ps later
     assert figures["first_read_ns"] == pytest.approx(32.05 - 10.1, abs=0.02)
+    assert figures["first_read_clock_to_q_ns"] == pytest.approx(2.05, abs=0.02)
     assert (figures["retention_errors"], figures["read_errors"], figures["cells_lost"]) == (0, 0, 0)
     assert figures["reads_checked"] == 2
 
 
-def test_time_runs_from_the_last_request_before_the_first_read(tmp_path):
-    # a script taking the first fall of sleep_req would give 40 ns more
-    cycles = sequence(tmp_path, TWO_SLEEPS)
-    figures = check(cycles, *synthesize(cycles))
-    assert figures["first_read_ns"] == pytest.approx((edge(6) + 2.05e-9 - edge(4) - REQUEST_DELAY) * 1e9, abs=0.02)
+def two_sleep_figures(check_function):
+    cycles = read_sequence(TWO_SLEEPS)
+    figures = check_function(cycles, *synthesize(cycles, memory={2: 0x1234}))
+    return (figures["first_read_ns"], figures["request_to_release_ns"], figures["release_to_first_read_ns"],
+            figures["retention_errors"])
+
+
+# request 0.1 ns after edge 3, SLEEPB at the falling edge, the read at edge 5 with Q 2.05 ns later
+TWO_SLEEPS_EXPECTED = pytest.approx(((2 * PERIOD + 2.05e-9 - REQUEST_DELAY) * 1e9,
+                                     (PERIOD / 2 - REQUEST_DELAY) * 1e9, 1.5 * PERIOD * 1e9, 0), abs=0.03)
+
+
+def test_time_runs_from_the_last_wake_before_the_first_read():
+    assert two_sleep_figures(check) == TWO_SLEEPS_EXPECTED
+
+
+@pytest.mark.parametrize("last, first", [("releases[-1]", "releases[0]"), ("falls[-1]", "falls[0]")])
+def test_two_sleeps_catch_a_script_that_takes_the_first_wake(last, first):
+    source = (SCRIPTS / "wake_check.py").read_text()
+    assert source.count(last) == 1
+    swapped = types.ModuleType("wake_check_swapped")
+    swapped.__file__ = str(SCRIPTS / "wake_check.py")
+    exec(compile(source.replace(last, first), "wake_check_swapped", "exec"), swapped.__dict__)
+    try:
+        figures = two_sleep_figures(swapped.check)
+    except DataError:
+        return
+    assert figures != TWO_SLEEPS_EXPECTED
 
 
 @pytest.mark.parametrize("late", [(3, 5), (5, 3)])
@@ -112,7 +155,7 @@ def test_wrong_bits_are_counted_by_read(tmp_path):
 
 def test_write_with_sleep_request_is_expected_back(tmp_path):
     cycles = sequence(tmp_path, WRITE_THEN_SLEEP)
-    assert accepted(cycles) == [None, None, "write", None, None, "read", "read"]
+    assert accesses(cycles) == [None, None, "write", None, None, "read", "read"]
     figures = check(cycles, *synthesize(cycles, memory={2: 0x1234}))
     assert (figures["retention_errors"], figures["cells_lost"]) == (0, 0)
     figures = check(cycles, *synthesize(cycles, read_data={5: CHECKER[2]}, memory={2: CHECKER[2]}))
@@ -123,7 +166,7 @@ def test_write_with_sleep_request_is_expected_back(tmp_path):
 def test_no_access_without_ready():
     cycles = [(1, 0, 0, 0, 0), (1, 0, 1, 1, 0), (1, 0, 0, 2, 0), (1, 1, 0, 3, 0), (1, 0, 1, 4, 0)]
     # edge 0 follows reset, edge 2 follows a line with sleep_req
-    assert accepted(cycles) == [None, "read", None, "write", "read"]
+    assert accesses(cycles) == [None, "read", None, "write", "read"]
 
 
 def test_lost_cell(tmp_path):
