@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense clean
+.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast samples samples-snm samples-sense clean
 
 all: cells rtl
 
@@ -48,6 +48,7 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' >> $@
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
+	printf '[[bench]]\nname = "sleep_split"\ndeck = "benches/sleep_split.sp"\npost = "python3 scripts/sleep_split.py"\n' >> $@
 
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
 probe: all $(VENV)/bin/python build/extra.toml
@@ -57,6 +58,15 @@ probe: all $(VENV)/bin/python build/extra.toml
 cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
+
+# sleep leakage of the whole macro by block and supply at ff, 85 C, 1.32 V
+sleep-split: all $(VENV)/bin/python build/extra.toml
+	python3 scripts/split_supplies.py
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml sleep_split --corner ff
+
+# the wake at the shortest clock of the benches, ss, 0.90 V
+wake-fast: all $(VENV)/bin/python
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml wake --corner ss --at vdd=0.9 --at period=8n --out build/signoff/wake-fast
 
 # 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
