@@ -6,46 +6,45 @@
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/sleep.seq"]
 .include $ROOT/benches/macro.inc
 
-* asleep from the start: periphery discharged, checkerboard in the cells
-.ic v(xdut.vddp)=0
+* asleep from the start with the checkerboard in the cells
+* The operating point is taken with SLEEPB low, so VDDP and the bitlines start at the levels
+* that leakage sets at this corner, with no preset. The leakage is taken before the first wake.
 .include $ROOT/benches/cells_checker.inc
+.save v(xdut.pchb) v(xdut.wake) v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb) v(xdut.xarray.xrep.rbl)
 .save v(xdut.xarray.xcol0.xheader.hg) v(xdut.xarray.xcol1.xheader.hg) v(xdut.xarray.xcol2.xheader.hg) v(xdut.xarray.xcol3.xheader.hg) v(xdut.xarray.xcol4.xheader.hg) v(xdut.xarray.xcol5.xheader.hg) v(xdut.xarray.xcol6.xheader.hg) v(xdut.xarray.xcol7.xheader.hg)
 .save v(xdut.xarray.xcol8.xheader.hg) v(xdut.xarray.xcol9.xheader.hg) v(xdut.xarray.xcol10.xheader.hg) v(xdut.xarray.xcol11.xheader.hg) v(xdut.xarray.xcol12.xheader.hg) v(xdut.xarray.xcol13.xheader.hg) v(xdut.xarray.xcol14.xheader.hg) v(xdut.xarray.xcol15.xheader.hg)
 
 .control
-tran 0.5n 164n 0 250p
+tran 0.5n 154n 0 250p
 rusage all
 
-* leakage over two sleep cycles, before the wake at 30 ns
-meas tran charge_vdd integ i(vvdd) from=12n to=28n
-meas tran charge_vddl integ i(vvddl) from=12n to=28n
-let vdd_leakage_na = -charge_vdd/16n*1e9
-let vddl_leakage_na = -charge_vddl/16n*1e9
+* leakage from 2 ns until SLEEPB rises after the first falling clock edge
+meas tran vddp_start find v(xdut.vddp) at=2n
+meas tran bl_start find v(xdut.xarray.xcol0.bl) at=2n
+meas tran blb_start find v(xdut.xarray.xcol0.blb) at=2n
+meas tran vddp_end find v(xdut.vddp) at=14n
+echo "vddp_leakage_start_v = $&vddp_start"
+echo "bl_leakage_start_v = $&bl_start"
+echo "blb_leakage_start_v = $&blb_start"
+echo "vddp_leakage_end_v = $&vddp_end"
+meas tran charge_vdd integ i(vvdd) from=2n to=14n
+meas tran charge_vddl integ i(vvddl) from=2n to=14n
+let vdd_leakage_na = -charge_vdd/12n*1e9
+let vddl_leakage_na = -charge_vddl/12n*1e9
 let sleep_leakage_na = vdd_leakage_na + vddl_leakage_na
 echo "sleep_leakage_na = $&sleep_leakage_na"
 echo "vdd_leakage_na = $&vdd_leakage_na"
 echo "vddl_leakage_na = $&vddl_leakage_na"
 
-* header gates of every column held at VSS, periphery still down
-meas tran hg0 max v(xdut.xarray.xcol0.xheader.hg) from=12n to=28n
-meas tran hg1 max v(xdut.xarray.xcol1.xheader.hg) from=12n to=28n
-meas tran hg2 max v(xdut.xarray.xcol2.xheader.hg) from=12n to=28n
-meas tran hg3 max v(xdut.xarray.xcol3.xheader.hg) from=12n to=28n
-meas tran hg4 max v(xdut.xarray.xcol4.xheader.hg) from=12n to=28n
-meas tran hg5 max v(xdut.xarray.xcol5.xheader.hg) from=12n to=28n
-meas tran hg6 max v(xdut.xarray.xcol6.xheader.hg) from=12n to=28n
-meas tran hg7 max v(xdut.xarray.xcol7.xheader.hg) from=12n to=28n
-meas tran hg8 max v(xdut.xarray.xcol8.xheader.hg) from=12n to=28n
-meas tran hg9 max v(xdut.xarray.xcol9.xheader.hg) from=12n to=28n
-meas tran hg10 max v(xdut.xarray.xcol10.xheader.hg) from=12n to=28n
-meas tran hg11 max v(xdut.xarray.xcol11.xheader.hg) from=12n to=28n
-meas tran hg12 max v(xdut.xarray.xcol12.xheader.hg) from=12n to=28n
-meas tran hg13 max v(xdut.xarray.xcol13.xheader.hg) from=12n to=28n
-meas tran hg14 max v(xdut.xarray.xcol14.xheader.hg) from=12n to=28n
-meas tran hg15 max v(xdut.xarray.xcol15.xheader.hg) from=12n to=28n
-let hg_asleep_max_mv = max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(hg0, hg1), hg2), hg3), hg4), hg5), hg6), hg7), hg8), hg9), hg10), hg11), hg12), hg13), hg14), hg15)*1e3
+* header gates of every column held at their sleep level, periphery still down
+let hg_asleep_max = 0
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran hg_asleep_$col max v(xdut.xarray.xcol{$col}.xheader.hg) from=2n to=14n
+  let hg_asleep_max = max(hg_asleep_max, hg_asleep_$col)
+end
+let hg_asleep_max_mv = hg_asleep_max*1e3
 echo "hg_asleep_max_mv = $&hg_asleep_max_mv"
-meas tran vddp_asleep find v(xdut.vddp) at=28n
+meas tran vddp_asleep find v(xdut.vddp) at=14n
 echo "vddp_before_wake_v = $&vddp_asleep"
 .endc
 

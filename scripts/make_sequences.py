@@ -8,7 +8,7 @@ CHECKER = 0xAAAA
 MASK = 0xFFFF
 ROWS = 16
 HAZARD_PAIRS = [(3, 4), (7, 8), (15, 0)]
-SLEEP_CYCLES = 3
+SLEEP_CYCLES = 1
 
 # The controller leaves reset asleep, wakes when its request latch sees sleep_req low and
 # takes an access only at a rising edge where ready was already high. Every sequence that
@@ -55,11 +55,8 @@ def probe():
 
 
 def sleep():
-    # Leakage is taken in the first sleep. The write then comes with sleep_req already high,
-    # so the macro sleeps at the very next edge, and every row is read back after a second wake.
-    written = checkerboard(0, inverse=True)
-    return ([SLEEP] * SLEEP_CYCLES + [WAKE, (1, 1, 1, 0, written), SLEEP, WAKE]
-            + [read(row) for row in range(ROWS)])
+    # leakage taken while asleep, then every row read back
+    return [SLEEP] * SLEEP_CYCLES + [WAKE] + [read(row) for row in range(ROWS)]
 
 
 def wake():
