@@ -10,6 +10,11 @@
 * The operating point is taken with SLEEPB low, so VDDP and the bitlines start at the levels
 * that leakage sets at this corner, with no preset. The leakage is taken before the first wake.
 .include $ROOT/benches/cells_checker.inc
+
+* The cell presets make each operating point iteration cost about 120 ms here, against 20 ms
+* in the transient, so gmin stepping took 70 s. Source stepping finds the same point in about
+* 100 iterations.
+.option gminsteps=0
 .save v(xdut.pchb) v(xdut.wake) v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb) v(xdut.xarray.xrep.rbl)
 .save v(xdut.xarray.xcol0.xheader.hg) v(xdut.xarray.xcol1.xheader.hg) v(xdut.xarray.xcol2.xheader.hg) v(xdut.xarray.xcol3.xheader.hg) v(xdut.xarray.xcol4.xheader.hg) v(xdut.xarray.xcol5.xheader.hg) v(xdut.xarray.xcol6.xheader.hg) v(xdut.xarray.xcol7.xheader.hg)
 .save v(xdut.xarray.xcol8.xheader.hg) v(xdut.xarray.xcol9.xheader.hg) v(xdut.xarray.xcol10.xheader.hg) v(xdut.xarray.xcol11.xheader.hg) v(xdut.xarray.xcol12.xheader.hg) v(xdut.xarray.xcol13.xheader.hg) v(xdut.xarray.xcol14.xheader.hg) v(xdut.xarray.xcol15.xheader.hg)
@@ -23,10 +28,12 @@ meas tran vddp_start find v(xdut.vddp) at=2n
 meas tran bl_start find v(xdut.xarray.xcol0.bl) at=2n
 meas tran blb_start find v(xdut.xarray.xcol0.blb) at=2n
 meas tran vddp_end find v(xdut.vddp) at=14n
+let vddp_drift_mv = (vddp_end - vddp_start)*1e3
 echo "vddp_leakage_start_v = $&vddp_start"
 echo "bl_leakage_start_v = $&bl_start"
 echo "blb_leakage_start_v = $&blb_start"
 echo "vddp_leakage_end_v = $&vddp_end"
+echo "vddp_drift_mv = $&vddp_drift_mv"
 meas tran charge_vdd integ i(vvdd) from=2n to=14n
 meas tran charge_vddl integ i(vvddl) from=2n to=14n
 let vdd_leakage_na = -charge_vdd/12n*1e9
