@@ -97,6 +97,13 @@ def main():
     args = parser.parse_args()
     try:
         folder = run_folder()
+        log = folder / "run.log"
+        if not log.is_file():
+            raise DataError(f"{log} is missing")
+        # ngspice falls back to a transient operating point when every stepping fails, and
+        # then the run starts from no settled state
+        if "Transient op started" in log.read_text(errors="replace"):
+            raise DataError("the operating point failed and ngspice took a transient one instead")
         report(check(read_sequence(args.sequence),
                      read_wrdata(folder / "waves.dat"), read_wrdata(folder / "cells.dat")))
     except DataError as error:

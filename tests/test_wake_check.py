@@ -211,3 +211,13 @@ def test_command_line_fails_without_data(tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+def test_command_line_fails_on_a_transient_operating_point(tmp_path):
+    path = tmp_path / "wake.seq"
+    path.write_text(WAKE)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    result = subprocess.run([sys.executable, str(SCRIPTS / "wake_check.py"), str(path)],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "transient one" in result.stderr
