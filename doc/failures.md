@@ -130,3 +130,24 @@ In an assisted write at ss, -40 C, 0.90 V the column supply is 0.79 V (0.88 VDD)
 wordline reaches 50%, against the plan's 0.8 VDD (write bench). ASSIST leads the wordline by
 only about 0.35 ns, and the chain from AST to the share switch takes about 0.4 ns there, so the
 share completes just after the wordline rises. The write still lands in 187 ps. This is open.
+
+## Sleep bench under-reported leakage by about 120 nA
+
+Once the column header sat in its diode state in sleep, a high cell node preset at VDD held
+VDDC up through the operating point, and the state relaxed during the leakage window. The bench
+reported 447 nA where the settled macro leaks 570 nA, and the block split missed its supplies
+by 24 nA. The presets now hold only the low node of each cell, and the sleep bench prints VDDP,
+VDDC and both bitlines at the start of its window, so a drift is seen.
+
+## Operating point fell back to a transient one without a word
+
+With source stepping the sleep bench's operating point failed after a preset change, and
+ngspice silently started a transient operating point instead. The wake and sleep checks now
+fail any run whose log says so. Node sets in place of the cell presets were tried too, and
+lost the cell data during gmin stepping.
+
+## First read after the wake moved no Q bit
+
+An earlier sleep sequence wrote row 0 with the value that Q was preset to, so the first read
+changed no Q bit and the wake check could not time it. The write was taken out of the sleep
+bench, whose read-back now follows the first wake.
