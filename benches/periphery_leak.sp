@@ -9,7 +9,7 @@ xh 0 vh 0 vddc vh vddp 0 header
 
 * precharge and write driver, precharge on
 vprech vp 0 {vdd}
-xp bl blb 0 0 0 0 aston vp vddp 0 prech_write
+xp bl blb 0 0 0 vp vddp 0 prech_write
 
 * sense amplifier with both bitlines at VDD, output latch holding a 1
 vsense vs 0 {vdd}

@@ -1,121 +1,167 @@
-* write bench: one column, cell 5 written against its stored value
-.include $ROOT/spice/column.sp
+* write: row 5 written against its checkerboard with assist, read back, row 10 without assist
 
-.param assist = {vdd < 1.04 ? 1 : 0}
-.param vddc_extra = 0
-.param tstart = 1n
-.param twl = 1.3n
-.param twlend = 2.8n
-.param tend = 3.6n
-.param edge = 50p
+.param period = 10n
+.param first_edge = 10n
+.model controller_cosim d_cosim simulation="ivlng" delay={cosim_delay}
++ sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/write.seq"]
+.include $ROOT/benches/macro.inc
 
-* supplies
-vvdd vdd 0 {vdd}
-vvddp vddp 0 {vdd}
-vvddl vddl 0 {vddl}
+* awake, checkerboard in the cells
+.ic v(xdut.vddp)={vdd}
+.include $ROOT/benches/cells_checker.inc
 
-* control inputs through kit buffers
-vpchb pchb_in 0 pwl 0 0 {tstart} 0 {tstart+edge} {vdd} {tend} {vdd} {tend+edge} 0
-vwen wen_in 0 pwl 0 0 {tstart} 0 {tstart+edge} {vdd} {tend} {vdd} {tend+edge} 0
-vast ast_in 0 pwl 0 0 {tstart} 0 {tstart+edge} {assist*vdd} {tend} {assist*vdd} {tend+edge} 0
-vd d_in 0 {vdd}
-vsae sae_in 0 0
-vhold hold_in 0 0
-vholdb holdb_in 0 {vdd}
-vwl wl_in 0 pwl 0 0 {twl} 0 {twl+edge} {vdd} {twlend} {vdd} {twlend+edge} 0
-xbpchb pchb pchb_in vdd 0 sg13g2_buf_2
-xbwen wen wen_in vddp 0 sg13g2_buf_2
-xbast ast ast_in vddp 0 sg13g2_buf_2
-xbd d d_in vddp 0 sg13g2_buf_1
-xbsae sae sae_in vdd 0 sg13g2_buf_2
-xbhold hold hold_in vdd 0 sg13g2_buf_1
-xbholdb holdb holdb_in vdd 0 sg13g2_buf_1
+* access timing and the column nodes of both written rows
+.save v(xdut.wleni) v(xdut.prei) v(xdut.pchb) v(xdut.wen) v(xdut.asten) v(xdut.xctl.pch) v(LOWV) v(ASSIST)
+.save v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol1.bl) v(xdut.xarray.xcol2.bl) v(xdut.xarray.xcol3.bl)
+.save v(xdut.xarray.xcol4.bl) v(xdut.xarray.xcol5.bl) v(xdut.xarray.xcol6.bl) v(xdut.xarray.xcol7.bl)
+.save v(xdut.xarray.xcol8.bl) v(xdut.xarray.xcol9.bl) v(xdut.xarray.xcol10.bl) v(xdut.xarray.xcol11.bl)
+.save v(xdut.xarray.xcol12.bl) v(xdut.xarray.xcol13.bl) v(xdut.xarray.xcol14.bl) v(xdut.xarray.xcol15.bl)
+.save v(xdut.xarray.xcol0.blb) v(xdut.xarray.xcol1.blb) v(xdut.xarray.xcol2.blb) v(xdut.xarray.xcol3.blb)
+.save v(xdut.xarray.xcol4.blb) v(xdut.xarray.xcol5.blb) v(xdut.xarray.xcol6.blb) v(xdut.xarray.xcol7.blb)
+.save v(xdut.xarray.xcol8.blb) v(xdut.xarray.xcol9.blb) v(xdut.xarray.xcol10.blb) v(xdut.xarray.xcol11.blb)
+.save v(xdut.xarray.xcol12.blb) v(xdut.xarray.xcol13.blb) v(xdut.xarray.xcol14.blb) v(xdut.xarray.xcol15.blb)
+.save v(xdut.xarray.xcol0.vddc) v(xdut.xarray.xcol1.vddc) v(xdut.xarray.xcol2.vddc) v(xdut.xarray.xcol3.vddc)
+.save v(xdut.xarray.xcol4.vddc) v(xdut.xarray.xcol5.vddc) v(xdut.xarray.xcol6.vddc) v(xdut.xarray.xcol7.vddc)
+.save v(xdut.xarray.xcol8.vddc) v(xdut.xarray.xcol9.vddc) v(xdut.xarray.xcol10.vddc) v(xdut.xarray.xcol11.vddc)
+.save v(xdut.xarray.xcol12.vddc) v(xdut.xarray.xcol13.vddc) v(xdut.xarray.xcol14.vddc) v(xdut.xarray.xcol15.vddc)
+.save v(xdut.xarray.xcol0.xcell5.qb) v(xdut.xarray.xcol1.xcell5.qb) v(xdut.xarray.xcol2.xcell5.qb) v(xdut.xarray.xcol3.xcell5.qb)
+.save v(xdut.xarray.xcol4.xcell5.qb) v(xdut.xarray.xcol5.xcell5.qb) v(xdut.xarray.xcol6.xcell5.qb) v(xdut.xarray.xcol7.xcell5.qb)
+.save v(xdut.xarray.xcol8.xcell5.qb) v(xdut.xarray.xcol9.xcell5.qb) v(xdut.xarray.xcol10.xcell5.qb) v(xdut.xarray.xcol11.xcell5.qb)
+.save v(xdut.xarray.xcol12.xcell5.qb) v(xdut.xarray.xcol13.xcell5.qb) v(xdut.xarray.xcol14.xcell5.qb) v(xdut.xarray.xcol15.xcell5.qb)
+.save v(xdut.xarray.xcol0.xcell10.qb) v(xdut.xarray.xcol1.xcell10.qb) v(xdut.xarray.xcol2.xcell10.qb) v(xdut.xarray.xcol3.xcell10.qb)
+.save v(xdut.xarray.xcol4.xcell10.qb) v(xdut.xarray.xcol5.xcell10.qb) v(xdut.xarray.xcol6.xcell10.qb) v(xdut.xarray.xcol7.xcell10.qb)
+.save v(xdut.xarray.xcol8.xcell10.qb) v(xdut.xarray.xcol9.xcell10.qb) v(xdut.xarray.xcol10.xcell10.qb) v(xdut.xarray.xcol11.xcell10.qb)
+.save v(xdut.xarray.xcol12.xcell10.qb) v(xdut.xarray.xcol13.xcell10.qb) v(xdut.xarray.xcol14.xcell10.qb) v(xdut.xarray.xcol15.xcell10.qb)
 
-* row driver stand-in, wire and the other 15 cells of row 5
-xbwl wl5 wl_in vdd 0 sg13g2_buf_4
-xwwl wl5 0 cparasitic c=12f
-xrow1 vdd vdd wl5 vdd vdd 0 bitcell
-xrow2 vdd vdd wl5 vdd vdd 0 bitcell
-xrow3 vdd vdd wl5 vdd vdd 0 bitcell
-xrow4 vdd vdd wl5 vdd vdd 0 bitcell
-xrow5 vdd vdd wl5 vdd vdd 0 bitcell
-xrow6 vdd vdd wl5 vdd vdd 0 bitcell
-xrow7 vdd vdd wl5 vdd vdd 0 bitcell
-xrow8 vdd vdd wl5 vdd vdd 0 bitcell
-xrow9 vdd vdd wl5 vdd vdd 0 bitcell
-xrow10 vdd vdd wl5 vdd vdd 0 bitcell
-xrow11 vdd vdd wl5 vdd vdd 0 bitcell
-xrow12 vdd vdd wl5 vdd vdd 0 bitcell
-xrow13 vdd vdd wl5 vdd vdd 0 bitcell
-xrow14 vdd vdd wl5 vdd vdd 0 bitcell
-xrow15 vdd vdd wl5 vdd vdd 0 bitcell
-
-* column under test, unselected rows held at VSS
-xcol 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0
-+ pchb wen d ast sae hold holdb q vdd vddp vddl 0 column
-xqload qload q vddl 0 sg13g2_inv_1
-xwq q 0 cparasitic c=12f
-
-* extra column supply load for the sensitivity rerun (--at vddc_extra=10e-15)
-xvddc xcol.vddc 0 cparasitic c={vddc_extra+1e-18}
-
-* stored data: even rows 1, odd rows 0, so cell 5 goes from 0 to 1
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0 v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
-.ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0 v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
-.ic v(xcol.xcell4.q)={vdd} v(xcol.xcell4.qb)=0 v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
-.ic v(xcol.xcell6.q)={vdd} v(xcol.xcell6.qb)=0 v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
-.ic v(xcol.xcell8.q)={vdd} v(xcol.xcell8.qb)=0 v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
-.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0 v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
-.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
-.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0 v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
-
-.save v(wl5) v(xcol.vddc) v(ast) v(xcol.bl) v(xcol.blb)
-.save v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb)
-.save v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb)
-.save v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb)
-.save v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb)
-.save v(xcol.xcell8.q) v(xcol.xcell8.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb)
-.save v(xcol.xcell10.q) v(xcol.xcell10.qb) v(xcol.xcell11.q) v(xcol.xcell11.qb)
-.save v(xcol.xcell12.q) v(xcol.xcell12.qb) v(xcol.xcell13.q) v(xcol.xcell13.qb)
-.save v(xcol.xcell14.q) v(xcol.xcell14.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb)
-
-.csparam vsupply={vdd}
-.csparam vhalf={vdd/2}
-.csparam tfinal={tend+2n}
-.csparam tfrom={tstart}
-.csparam tto={twlend+edge}
+* access edges and the range pin's switch, which falls in the high phase after the read
+.csparam assisted_edge = {first_edge + period}
+.csparam read_edge = {first_edge + 2*period}
+.csparam plain_edge = {first_edge + 3*period}
+.csparam range_switch = {first_edge + 2.3*period}
+.csparam lowv_high = {lowv_level}
+.csparam tfinal = {first_edge + 3.9*period}
 
 .control
-set num_threads=1
-tran 10p $&tfinal
+* Switch the range pin low before the last write, so its ASSIST stays low. macro.inc
+* holds LOWV on a DC source, so the bench turns it into a step here.
+let switch_end = range_switch + 60p
+alter @vlowv[pwl] = [ 0 $&lowv_high $&range_switch $&lowv_high $&switch_end 0 ]
 
-meas tran twl50 when v(wl5)=$&vhalf rise=1
-meas tran tcross when v(xcol.xcell5.q)=v(xcol.xcell5.qb) rise=1
-let write_ps = (tcross - twl50)*1e12
-meas tran vddc_wl50 find v(xcol.vddc) at=$&twl50
-meas tran vddc_cross find v(xcol.vddc) at=$&tcross
-meas tran vddc_min min v(xcol.vddc) from=$&tfrom to=$&tto
+tran 0.5n $&tfinal 0 250p
+rusage all
 
-* every cell must end in its expected state by more than half the supply
+let vsupply = vecmax(v(VDD))
+let half_macro = vsupply/2
+let half_logic = vecmax(v(CLK))/2
+
+* row 5 with assist: 0x5555 to 0xAAAA, so odd columns go to 1 (BLB driven) and even to 0 (BL driven)
+meas tran twl when v(xdut.wl5)=$&half_macro rise=1
+meas tran twl_end when v(xdut.wl5)=$&half_macro fall=1
+let write_ps = 0
+let bitline_wl50 = 0
+let vddc_wl50 = 0
+let vddc_min = vsupply
 let ok = 1
-foreach row 0 2 4 5 6 8 10 12 14
-  let split = v(xcol.xcell{$row}.q) - v(xcol.xcell{$row}.qb)
-  if split[length(split) - 1] < vsupply/2
-    let ok = 0
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell5.q)=v(xdut.xarray.xcol{$col}.xcell5.qb) cross=1 td=$&twl
+  let delay = (tcross - twl)*1e12
+  if delay > write_ps
+    let write_ps = delay
+  end
+  if $col % 2 = 1
+    meas tran driven find v(xdut.xarray.xcol{$col}.blb) at=$&twl
+  else
+    meas tran driven find v(xdut.xarray.xcol{$col}.bl) at=$&twl
+  end
+  if driven > bitline_wl50
+    let bitline_wl50 = driven
+  end
+  meas tran vddc_at find v(xdut.xarray.xcol{$col}.vddc) at=$&twl
+  if vddc_at > vddc_wl50
+    let vddc_wl50 = vddc_at
+  end
+  meas tran vddc_low min v(xdut.xarray.xcol{$col}.vddc) from=$&assisted_edge to=$&read_edge
+  if vddc_low < vddc_min
+    let vddc_min = vddc_low
   end
 end
-foreach row 1 3 7 9 11 13 15
-  let split = v(xcol.xcell{$row}.q) - v(xcol.xcell{$row}.qb)
-  if split[length(split) - 1] > -vsupply/2
-    let ok = 0
+
+* undriven bitline of column 0 (BLB, written to 0) during the write
+meas tran undriven_min min v(xdut.xarray.xcol0.blb) from=$&assisted_edge to=$&twl_end
+
+* every cell holds its new or its old word at the read edge, and the read gives 0xAAAA
+let check_at = read_edge - 0.2n
+let q_at = plain_edge - 0.2n
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let bit = ($col + $row) % 2
+    if $row = 5
+      let bit = 1 - bit
+    end
+    meas tran cell find v(xdut.xarray.xcol{$col}.xcell{$row}.q) at=$&check_at
+    if bit = 1
+      if cell < vsupply/2
+        let ok = 0
+      end
+    else
+      if cell > vsupply/2
+        let ok = 0
+      end
+    end
   end
 end
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran qbit find v(Q{$col}) at=$&q_at
+  let bit = $col % 2
+  if bit = 1
+    if qbit < half_logic
+      let ok = 0
+    end
+  else
+    if qbit > half_logic
+      let ok = 0
+    end
+  end
+end
+
+* row 10 without assist: 0xAAAA to 0x5555
+meas tran twl_plain when v(xdut.wl10)=$&half_macro rise=1
+meas tran assist_plain max v(ASSIST) from=$&read_edge to=$&tfinal
+let plain_ps = 0
+let plain_ok = 1
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell10.q)=v(xdut.xarray.xcol{$col}.xcell10.qb) cross=1 td=$&twl_plain
+  let delay = (tcross - twl_plain)*1e12
+  if delay > plain_ps
+    let plain_ps = delay
+  end
+  meas tran cell find v(xdut.xarray.xcol{$col}.xcell10.q) at=$&tfinal
+  let bit = 1 - $col % 2
+  if bit = 1
+    if cell < vsupply/2
+      let plain_ok = 0
+    end
+  else
+    if cell > vsupply/2
+      let plain_ok = 0
+    end
+  end
+end
+if assist_plain > half_logic
+  let plain_ok = 0
+end
+
+meas tran vddp_min min v(xdut.vddp) from=$&assisted_edge to=$&tfinal
 
 echo "write_time_ps = $&write_ps"
 echo "write_ok = $&ok"
+echo "bitline_wl50_v = $&bitline_wl50"
 echo "vddc_wl50_v = $&vddc_wl50"
-echo "vddc_cross_v = $&vddc_cross"
 echo "vddc_min_v = $&vddc_min"
-rusage all
+echo "undriven_min_v = $&undriven_min"
+echo "vddp_min_v = $&vddp_min"
+echo "unassisted_write_time_ps = $&plain_ps"
+echo "unassisted_write_ok = $&plain_ok"
 .endc
+
 .end

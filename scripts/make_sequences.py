@@ -59,13 +59,19 @@ def sleep():
     return [SLEEP] * SLEEP_CYCLES + [read(row) for row in range(ROWS)]
 
 
+def write_bench():
+    # row 5 written against its checkerboard with assist, read back, then row 10 written
+    # once more after the bench has switched the range pin low
+    return [WAKE, write(5, checkerboard(5) ^ MASK), read(5), write(10, checkerboard(10) ^ MASK)]
+
+
 def wake():
     # the first read comes at the rising edge right after the wake
     return [SLEEP] * 2 + [read(0), read(1)]
 
 
 SEQUENCES = {"pattern": pattern, "access": access, "supply": supply, "probe": probe,
-             "sleep": sleep, "wake": wake}
+             "sleep": sleep, "wake": wake, "write": write_bench}
 
 
 def format_sequence(cycles):

@@ -21,8 +21,8 @@ xcell14 BL BLB WL14 VDDC VDD VSS bitcell
 xcell15 BL BLB WL15 VDDC VDD VSS bitcell
 
 * periphery
-xheader ASTON HOLD HOLDB VDDC VDD VDDP VSS header
-xprech BL BLB PCHB WEN D AST ASTON VDD VDDP VSS prech_write
+xheader AST HOLD HOLDB VDDC VDD VDDP VSS header
+xprech BL BLB PCHB WEN D VDD VDDP VSS prech_write
 xsense BL BLB SAE Q VDD VDDP VDDL VSS sense_amp
 
 * wire estimates until layout
