@@ -86,8 +86,18 @@ foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* undriven bitline of column 0 (BLB, written to 0) during the write
-meas tran undriven_min min v(xdut.xarray.xcol0.blb) from=$&assisted_edge to=$&twl_end
+* undriven bitlines while the wordline is up: BLB of the even columns, BL of the odd
+let undriven = vsupply
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if $col % 2 = 1
+    meas tran kept min v(xdut.xarray.xcol{$col}.bl) from=$&assisted_edge to=$&twl_end
+  else
+    meas tran kept min v(xdut.xarray.xcol{$col}.blb) from=$&assisted_edge to=$&twl_end
+  end
+  if kept < undriven
+    let undriven = kept
+  end
+end
 
 * every cell holds its new or its old word at the read edge, and the read gives 0xAAAA
 let check_at = read_edge - 0.2n
@@ -151,15 +161,18 @@ if assist_plain > half_logic
   let plain_ok = 0
 end
 
+meas tran vddp_idle find v(xdut.vddp) at=$&assisted_edge
 meas tran vddp_min min v(xdut.vddp) from=$&assisted_edge to=$&tfinal
+let vddp_droop = (vddp_idle - vddp_min)*1e3
 
 echo "write_time_ps = $&write_ps"
 echo "write_ok = $&ok"
 echo "bitline_wl50_v = $&bitline_wl50"
 echo "vddc_wl50_v = $&vddc_wl50"
 echo "vddc_min_v = $&vddc_min"
-echo "undriven_min_v = $&undriven_min"
+echo "undriven_min_v = $&undriven"
 echo "vddp_min_v = $&vddp_min"
+echo "vddp_droop_mv = $&vddp_droop"
 echo "unassisted_write_time_ps = $&plain_ps"
 echo "unassisted_write_ok = $&plain_ok"
 .endc

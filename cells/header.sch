@@ -28,14 +28,14 @@ C {lab_pin.sym} 420 10 0 1 {name=l13 lab=idle}
 C {lab_pin.sym} 380 40 0 0 {name=l14 lab=ASTON}
 C {lab_pin.sym} 420 70 0 1 {name=l15 lab=stack}
 C {lab_pin.sym} 420 40 0 1 {name=l16 lab=VSS}
-T {HOLDB device at the VSS end, stack 1.0 um wide, idle drives only the share switch and reset} 640 100 0 0 0.2 0.2 {}
+T {HOLDB device at the VSS end, 1.0 um stack, every um here loads ASTEN and so VDDP} 640 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=MNH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 10 0 1 {name=l17 lab=stack}
 C {lab_pin.sym} 680 40 0 0 {name=l18 lab=HOLDB}
 C {lab_pin.sym} 720 70 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 40 0 1 {name=l20 lab=VSS}
-T {HG driver on VDDC from hgc, HG = VDDC makes the header a diode in a write and in sleep} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 240 0 0 {name=MGP l=0.20u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HG driver on VDDC from hgc, HG = VDDC makes the header a diode in a write and in sleep. MGP is on in sleep, so minimum L for speed} 40 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 240 0 0 {name=MGP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=l21 lab=VDDC}
 C {lab_pin.sym} 80 240 0 0 {name=l22 lab=hgc}
 C {lab_pin.sym} 120 270 0 1 {name=l23 lab=HG}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 120 390 0 1 {name=l25 lab=HG}
 C {lab_pin.sym} 80 420 0 0 {name=l26 lab=hgc}
 C {lab_pin.sym} 120 450 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 420 0 1 {name=l28 lab=VSS}
-T {share switch 2.0/0.20, L = 0.2 um leaks 4x less than minimum L in sleep} 340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=MSH l=0.20u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {share switch 2.0/0.13, off in sleep with the share node floating up to VDDC, so it leaks little at minimum L} 340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=MSH l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 1 {name=l29 lab=VDDC}
 C {lab_pin.sym} 380 240 0 0 {name=l30 lab=idle}
 C {lab_pin.sym} 420 270 0 1 {name=l31 lab=share}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1320 -190 0 1 {name=l47 lab=hn}
 C {lab_pin.sym} 1280 -160 0 0 {name=l48 lab=ASTON}
 C {lab_pin.sym} 1320 -130 0 1 {name=l49 lab=hgc}
 C {lab_pin.sym} 1320 -160 0 1 {name=l50 lab=VDD}
-T {ASTON pull-down 0.6 um, HG must rise with the share} 1000 100 0 0 0.2 0.2 {}
+T {ASTON pull-down 0.6 um, light load on ASTEN} 1000 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=MCN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 10 0 1 {name=l51 lab=hgc}
 C {lab_pin.sym} 980 40 0 0 {name=l52 lab=ASTON}

@@ -214,7 +214,7 @@ CELLS["access_ctrl"] = (
         p("MPW2", "w3", "WLENI", "VDDP", 1.0, b="VDDP", note="ends the write once WLEN and PRE are both back"),
         p("MPW4", "wenb", "prew", "w3", 1.0, b="VDDP"),
         p("MPW1", "wenb", "wrok", "VDDP", 0.5, note="no write"),
-        p("MPW", "WEN", "wenb", "VDDP", 14, ng=4, note="64 um of write stack gate and 12 fF of line"),
+        p("MPW", "WEN", "wenb", "VDDP", 14, ng=4, note="48 um of write stack gate and 12 fF of line"),
         n("MNW", "WEN", "wenb", "VSS", 4, ng=2),
         p("MPJ1", "astokb", "AST", "VDDP", 0.5, note="AST settles in the low phase"),
         p("MPJ2", "astokb", "HOLDB", "VDDP", 0.5),
