@@ -6,6 +6,9 @@
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/write.seq"]
 .include $ROOT/benches/macro.inc
 
+.param wire_extra = 0
+.include $ROOT/benches/write_wires.inc
+
 * awake, checkerboard in the cells
 .ic v(xdut.vddp)={vdd}
 .include $ROOT/benches/cells_checker.inc
