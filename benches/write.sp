@@ -6,6 +6,15 @@
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/write.seq"]
 .include $ROOT/benches/macro.inc
 
+* Timepoints every 40 ps from the wordline's rise to the cell's flip in both writes. Left to
+* itself the solver steps 60 to 250 ps across the flip, which the crossing would only interpolate.
+.param grid_start = 1.3n
+.param grid_width = 1.6n
+vgrid1 grid1 0 pulse(0 1 {first_edge + period + grid_start} 40p 40p 40p 160p {grid_width/160p})
+vgrid2 grid2 0 pulse(0 1 {first_edge + 3*period + grid_start} 40p 40p 40p 160p {grid_width/160p})
+rgrid1 grid1 0 1k
+rgrid2 grid2 0 1k
+
 .param wire_extra = 0
 .include $ROOT/benches/write_wires.inc
 

@@ -5,6 +5,7 @@
 .param period = 10n
 .param delay = 0.817n
 .param edge = 50p
+* PRE behind WLEN by pre_skew, or ahead of it when negative
 .param pre_skew = 0
 .param lowrange = {vdd < 1.04 ? 1 : 0}
 .param assist = 1
@@ -15,6 +16,10 @@
 .param fall0 = {period/2 + delay}
 .param fall1 = {1.5*period + delay}
 .param pre1 = {rise1 + pre_skew}
+
+* timepoints every 20 ps through the write, as in the macro write bench
+vgrid grid 0 pulse(0 1 {period + 1n} 20p 20p 20p 80p 25)
+rgrid grid 0 1k
 
 * supplies
 vvdd VDD 0 {vdd}

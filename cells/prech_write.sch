@@ -33,13 +33,13 @@ C {lab_pin.sym} 120 190 0 1 {name=l17 lab=db}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 120 250 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VSS}
-T {write stacks: WEN devices 1.5/0.13 next to the bitline, since WEN's charge droops VDDP at the access edge. Data devices 4.0/0.13 halve the stack resistance, and their gates settle in the low phase} 340 -40 0 0 0.2 0.2 {}
+T {write stacks: WEN devices 1.5/0.13 next to the bitline, since WEN's charge droops VDDP at the access edge. Data devices 2.5/0.13 cut the stack resistance, and their gates switch in the low phase, where 16 D lines flipping at once also droop VDDP} 340 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MWL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 10 0 1 {name=l21 lab=BL}
 C {lab_pin.sym} 380 40 0 0 {name=l22 lab=WEN}
 C {lab_pin.sym} 420 70 0 1 {name=l23 lab=left}
 C {lab_pin.sym} 420 40 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MDL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MDL l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 190 0 1 {name=l25 lab=left}
 C {lab_pin.sym} 380 220 0 0 {name=l26 lab=db}
 C {lab_pin.sym} 420 250 0 1 {name=l27 lab=VSS}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 720 10 0 1 {name=l29 lab=BLB}
 C {lab_pin.sym} 680 40 0 0 {name=l30 lab=WEN}
 C {lab_pin.sym} 720 70 0 1 {name=l31 lab=right}
 C {lab_pin.sym} 720 40 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MDR l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MDR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l33 lab=right}
 C {lab_pin.sym} 680 220 0 0 {name=l34 lab=D}
 C {lab_pin.sym} 720 250 0 1 {name=l35 lab=VSS}
