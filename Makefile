@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense clean
+.PHONY: all cells rtl probes test pattern probe cell-leak write-loads samples samples-snm samples-sense clean
 
 all: cells rtl
 
@@ -49,6 +49,7 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "header_leak"\ndeck = "benches/header_leak.sp"\n' >> $@
+	printf '[[corner]]\nname = "ss_mim_low"\nprocess = "ss"\nvdd = 0.9\ntemp = -40\nres = "wcs"\ncap = "bcs"\nhbt = "wcs"\nparams = {vddl = 1.08}\n' >> $@
 
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
 probe: all $(VENV)/bin/python build/extra.toml
@@ -60,6 +61,11 @@ cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
 	signoff sim build/extra.toml header_leak --corner ff
+
+# The assist share at its weakest: slow transistors, the MIM capacitor at its low corner (0.9)
+# and the wire loads 20% over their estimate (0.9 x 1.333)
+write-loads: all build/extra.toml
+	signoff sim build/extra.toml write --corner ss_mim_low --at wire_extra=0.333 --out build/runs/write-loads
 
 # 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
