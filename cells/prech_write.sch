@@ -54,14 +54,14 @@ C {lab_pin.sym} 720 190 0 1 {name=l33 lab=right}
 C {lab_pin.sym} 680 220 0 0 {name=l34 lab=D}
 C {lab_pin.sym} 720 250 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 220 0 1 {name=l36 lab=VSS}
-T {bitline keepers 0.5/0.13, cross-coupled, hold the undriven bitline against the written cell's low node} 1000 -40 0 0 0.2 0.2 {}
+T {bitline keepers 0.5/0.13, cross-coupled, hold the undriven bitline against the written cell's low node. Sources on VDDP, so asleep they let the bitlines settle low} 1000 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 40 0 0 {name=MKL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 10 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1020 10 0 1 {name=l37 lab=VDDP}
 C {lab_pin.sym} 980 40 0 0 {name=l38 lab=BLB}
 C {lab_pin.sym} 1020 70 0 1 {name=l39 lab=BL}
 C {lab_pin.sym} 1020 40 0 1 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 40 0 0 {name=MKR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 10 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1320 10 0 1 {name=l45 lab=VDDP}
 C {lab_pin.sym} 1280 40 0 0 {name=l46 lab=BL}
 C {lab_pin.sym} 1320 70 0 1 {name=l47 lab=BLB}
 C {lab_pin.sym} 1320 40 0 1 {name=l48 lab=VDD}
