@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast samples samples-snm samples-sense crossings clean
+.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense crossings clean
 
 all: cells rtl
 
@@ -49,15 +49,23 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "sleep_split"\ndeck = "benches/sleep_split.sp"\npost = "python3 scripts/sleep_split.py"\n' >> $@
+	printf '[[bench]]\nname = "header_leak"\ndeck = "benches/header_leak.sp"\n' >> $@
 
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
 probe: all $(VENV)/bin/python build/extra.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml probe --corner ss --at vdd=0.9
 
-# one cell's leakage in both data states at ff, 85 C, 1.32 V, and the column periphery's asleep
+# one cell's leakage in both data states at ff, 85 C, 1.32 V, the column periphery's asleep,
+# and one settled header with its column's cells
 cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
+	signoff sim build/extra.toml header_leak --corner ff
+
+# The assist share at its weakest: slow transistors, the MIM capacitor at its low corner (0.9)
+# and the wire loads 20% over their estimate (0.9 x 1.333)
+write-loads: all $(VENV)/bin/python build/crossings.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/crossings.toml write --corner ss_cap_low --at wire_extra=0.333 --out build/runs/write-loads
 
 # sleep leakage of the whole macro by block and supply at ff, 85 C, 1.32 V
 sleep-split: all $(VENV)/bin/python build/extra.toml

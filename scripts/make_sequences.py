@@ -59,6 +59,12 @@ def sleep():
     return [SLEEP] * SLEEP_CYCLES + [WAKE] + [read(row) for row in range(ROWS)]
 
 
+def write_bench():
+    # row 5 written against its checkerboard with assist, read back, then row 10 written
+    # once more after the bench has switched the range pin low
+    return [WAKE, write(5, checkerboard(5) ^ MASK), read(5), write(10, checkerboard(10) ^ MASK)]
+
+
 def wake():
     # sleep_req falls just after a rising edge, the latest phase to wake from, and the read
     # waits at the user's side until ready has been seen high
@@ -66,7 +72,7 @@ def wake():
 
 
 SEQUENCES = {"pattern": pattern, "access": access, "supply": supply, "probe": probe,
-             "sleep": sleep, "wake": wake}
+             "sleep": sleep, "wake": wake, "write": write_bench}
 
 
 def format_sequence(cycles):
