@@ -8,7 +8,7 @@
 
 * awake, every cell at 0
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_zero.inc
+.include $ROOT/benches/cells_zero_awake.inc
 .save v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb)
 
 .control

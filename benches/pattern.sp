@@ -8,7 +8,7 @@
 
 * awake, every cell at 0
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_zero.inc
+.include $ROOT/benches/cells_zero_awake.inc
 
 .control
 * The pattern only counts bits, so it runs at a looser reltol than the timing benches. This

@@ -8,7 +8,7 @@
 
 * awake, every cell at 0
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_zero.inc
+.include $ROOT/benches/cells_zero_awake.inc
 
 .control
 tran 0.5n 50n 0 250p

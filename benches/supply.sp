@@ -14,7 +14,7 @@
 
 * awake, checkerboard in the cells
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_checker.inc
+.include $ROOT/benches/cells_checker_awake.inc
 
 .control
 tran 0.5n $&window_end 0 100p

@@ -20,7 +20,7 @@ rgrid2 grid2 0 1k
 
 * awake, checkerboard in the cells
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_checker.inc
+.include $ROOT/benches/cells_checker_awake.inc
 
 * access timing and the column nodes of both written rows
 .save v(xdut.wleni) v(xdut.prei) v(xdut.pchb) v(xdut.wen) v(xdut.asten) v(xdut.xctl.pch) v(LOWV) v(ASSIST)
