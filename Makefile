@@ -48,15 +48,18 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' >> $@
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
+	printf '[[bench]]\nname = "read_leak"\ndeck = "benches/read_leak.sp"\n' >> $@
 
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
 probe: all $(VENV)/bin/python build/extra.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml probe --corner ss --at vdd=0.9
 
-# one cell's leakage in both data states at ff, 85 C, 1.32 V, and the column periphery's asleep
+# one cell's leakage in both data states at ff, 85 C, 1.32 V, the column periphery's asleep,
+# and the read path's with its bitlines settled
 cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
+	signoff sim build/extra.toml read_leak --corner ff
 
 # 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)

@@ -15,9 +15,10 @@
 * the sequence) after the wake time of the macro.
 
 * Delays
-* The adc bridges, the dac edge (25 ps to 50%) and the output buffer at tt take the rest
-* of the 0.90 ns clock-to-output budget of the controller.
-.param cosim_delay = 0.817n
+* The adc bridges, the dac edge (25 ps to 50%) and the output buffer take the rest of the
+* 0.90 ns clock-to-output budget of the controller. We set it at ss, 1.08 V, 85 C, where they
+* took 138 ps from CLK to WLEN at the macro pin, so faster corners see a little less.
+.param cosim_delay = 0.762n
 .param bridge_delay = 1p
 .param dac_edge = 50p
 

@@ -91,7 +91,7 @@ xwwl15 wl15 0 cparasitic c=21f
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pchb wen d ast sae hold holdb q vdd vddp vddl 0 column
 xrep dwl rst rsel pchb hold holdb sae vdd vddp 0 replica
-xwsae sae 0 cparasitic c=110f
+xwsae sae 0 cparasitic c=155f
 xqload qload q vddl 0 sg13g2_inv_1
 xwq q 0 cparasitic c=12f
 
@@ -100,7 +100,7 @@ vina ina 0 {vdd-0.1+dv/2}
 vinb inb 0 {vdd-0.1-dv/2}
 vsae2 sae2_in 0 pwl 0 0 0.3n 0 {0.3n+edge} {vdd}
 xbsae2 sae2 sae2_in vdd 0 sg13g2_buf_1
-xsa ina inb sae2 qsa vdd vddp vddl 0 sense_amp
+xsa ina inb sae2 hold holdb qsa vdd vddp vddl 0 sense_amp
 xqsaload qsaload qsa vddl 0 sg13g2_inv_1
 
 * stored data: even rows 1, odd rows 0
@@ -113,13 +113,14 @@ xqsaload qsaload qsa vddl 0 sg13g2_inv_1
 .ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
 .ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0 v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
-.save v(sae) v(q) v(xcol.bl) v(xcol.blb) v(xsa.sl) v(xsa.slb)
+.save v(sae) v(q) v(dwl) v(xrep.rbl) v(xcol.bl) v(xcol.blb) v(xsa.sl) v(xsa.slb)
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 .csparam tperiod={period}
 .csparam tfirst={first}
 .csparam tfinal={first+16*period}
+.csparam vhalfl={vddl/2}
 
 .control
 set num_threads=1
@@ -156,6 +157,26 @@ let weak_mv = weak*1e3
 echo "split_weak_mv = $&weak_mv"
 echo "read_ok = $&reads"
 
+* stages of the second and third reads, Q falling then rising
+meas tran t_dwl when v(dwl)=$&vhalf rise=2
+meas tran t_trip when v(xrep.rbl)=$&vhalf fall=2
+meas tran t_sae when v(sae)=$&vhalf rise=2
+meas tran t_qfall when v(q)=$&vhalfl fall=1 td=t_sae
+meas tran t_sae3 when v(sae)=$&vhalf rise=3
+meas tran t_qrise when v(q)=$&vhalfl rise=1 td=t_sae3
+meas tran bl_trip find v(xcol.bl) at=t_trip
+meas tran blb_trip find v(xcol.blb) at=t_trip
+let dwl_to_trip_ps = (t_trip - t_dwl)*1e12
+let trip_to_sae_ps = (t_sae - t_trip)*1e12
+let sae_to_q_fall_ps = (t_qfall - t_sae)*1e12
+let sae_to_q_rise_ps = (t_qrise - t_sae3)*1e12
+let split_trip_mv = abs(bl_trip - blb_trip)*1e3
+echo "dwl_to_trip_ps = $&dwl_to_trip_ps"
+echo "trip_to_sae_ps = $&trip_to_sae_ps"
+echo "sae_to_q_fall_ps = $&sae_to_q_fall_ps"
+echo "sae_to_q_rise_ps = $&sae_to_q_rise_ps"
+echo "split_trip_mv = $&split_trip_mv"
+
 * SA offset by bisection, the second SA resolving on a fixed differential input.
 * The bounds live in shell variables because every tran starts a new plot.
 set low = -0.1
@@ -175,7 +196,23 @@ repeat 10
   end
 end
 let offset_mv = ($low + $high)/2*1e3
-echo "sa_offset_mv = $&offset_mv"
+
+* A search that never left a bound found no flip, so its midpoint is no offset.
+let low_end = $low
+let high_end = $high
+let at_bound = 0
+if low_end < -0.0999
+  let at_bound = 1
+end
+if high_end > 0.0999
+  let at_bound = 1
+end
+echo "offset_at_bound = $&at_bound"
+if at_bound > 0
+  echo "sa_offset_mv = unresolved"
+else
+  echo "sa_offset_mv = $&offset_mv"
+end
 rusage all
 .endc
 .end

@@ -15,37 +15,67 @@ T {RBL wire, same estimate as a bitline} 340 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -160 0 0 {name=CW model=cparasitic C=9f spiceprefix=X}
 C {lab_pin.sym} 400 -190 0 1 {name=l5 lab=RBL}
 C {lab_pin.sym} 400 -130 0 1 {name=l6 lab=VSS}
-T {active stacks copy the cell's pass gate and pull-down. The third is on only in the fast range (RSEL = 0)} 40 -40 0 0 0.2 0.2 {}
+T {stacks copy the cell's pass gate and pull-down, 4 on RST in both ranges and 2 more on fast in the fast range (RSEL = 0), so SAE fires at about the same split in both} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MA1 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 10 0 1 {name=l7 lab=RBL}
-C {lab_pin.sym} 80 40 0 0 {name=l8 lab=DWL}
-C {lab_pin.sym} 120 70 0 1 {name=l9 lab=act1}
-C {lab_pin.sym} 120 40 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 120 10 0 1 {name=l200 lab=RBL}
+C {lab_pin.sym} 80 40 0 0 {name=l201 lab=DWL}
+C {lab_pin.sym} 120 70 0 1 {name=l202 lab=act1}
+C {lab_pin.sym} 120 40 0 1 {name=l203 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MB1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 190 0 1 {name=l11 lab=act1}
-C {lab_pin.sym} 80 220 0 0 {name=l12 lab=RST}
-C {lab_pin.sym} 120 250 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 120 220 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MA2 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 10 0 1 {name=l15 lab=RBL}
-C {lab_pin.sym} 380 40 0 0 {name=l16 lab=DWL}
-C {lab_pin.sym} 420 70 0 1 {name=l17 lab=act2}
-C {lab_pin.sym} 420 40 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MB2 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 190 0 1 {name=l19 lab=act2}
-C {lab_pin.sym} 380 220 0 0 {name=l20 lab=RST}
-C {lab_pin.sym} 420 250 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 420 220 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=MA3 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 10 0 1 {name=l23 lab=RBL}
-C {lab_pin.sym} 680 40 0 0 {name=l24 lab=DWL}
-C {lab_pin.sym} 720 70 0 1 {name=l25 lab=act3}
-C {lab_pin.sym} 720 40 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MB3 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 190 0 1 {name=l27 lab=act3}
-C {lab_pin.sym} 680 220 0 0 {name=l28 lab=fast}
-C {lab_pin.sym} 720 250 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 720 220 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 120 190 0 1 {name=l204 lab=act1}
+C {lab_pin.sym} 80 220 0 0 {name=l205 lab=RST}
+C {lab_pin.sym} 120 250 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 120 220 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 40 0 0 {name=MA2 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 10 0 1 {name=l208 lab=RBL}
+C {lab_pin.sym} 230 40 0 0 {name=l209 lab=DWL}
+C {lab_pin.sym} 270 70 0 1 {name=l210 lab=act2}
+C {lab_pin.sym} 270 40 0 1 {name=l211 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 220 0 0 {name=MB2 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 190 0 1 {name=l212 lab=act2}
+C {lab_pin.sym} 230 220 0 0 {name=l213 lab=RST}
+C {lab_pin.sym} 270 250 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 270 220 0 1 {name=l215 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MA3 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 10 0 1 {name=l216 lab=RBL}
+C {lab_pin.sym} 380 40 0 0 {name=l217 lab=DWL}
+C {lab_pin.sym} 420 70 0 1 {name=l218 lab=act3}
+C {lab_pin.sym} 420 40 0 1 {name=l219 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MB3 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 190 0 1 {name=l220 lab=act3}
+C {lab_pin.sym} 380 220 0 0 {name=l221 lab=RST}
+C {lab_pin.sym} 420 250 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 420 220 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 40 0 0 {name=MA4 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 10 0 1 {name=l224 lab=RBL}
+C {lab_pin.sym} 530 40 0 0 {name=l225 lab=DWL}
+C {lab_pin.sym} 570 70 0 1 {name=l226 lab=act4}
+C {lab_pin.sym} 570 40 0 1 {name=l227 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 220 0 0 {name=MB4 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 190 0 1 {name=l228 lab=act4}
+C {lab_pin.sym} 530 220 0 0 {name=l229 lab=RST}
+C {lab_pin.sym} 570 250 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 570 220 0 1 {name=l231 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=MA5 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 10 0 1 {name=l232 lab=RBL}
+C {lab_pin.sym} 680 40 0 0 {name=l233 lab=DWL}
+C {lab_pin.sym} 720 70 0 1 {name=l234 lab=act5}
+C {lab_pin.sym} 720 40 0 1 {name=l235 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=MB5 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 190 0 1 {name=l236 lab=act5}
+C {lab_pin.sym} 680 220 0 0 {name=l237 lab=fast}
+C {lab_pin.sym} 720 250 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 720 220 0 1 {name=l239 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 40 0 0 {name=MA6 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 10 0 1 {name=l240 lab=RBL}
+C {lab_pin.sym} 830 40 0 0 {name=l241 lab=DWL}
+C {lab_pin.sym} 870 70 0 1 {name=l242 lab=act6}
+C {lab_pin.sym} 870 40 0 1 {name=l243 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 220 0 0 {name=MB6 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 190 0 1 {name=l244 lab=act6}
+C {lab_pin.sym} 830 220 0 0 {name=l245 lab=fast}
+C {lab_pin.sym} 870 250 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 870 220 0 1 {name=l247 lab=VSS}
 T {fast = RST and not RSEL, on VDDP} 1000 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -160 0 0 {name=MRIP l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -190 0 1 {name=l31 lab=VDDP}
@@ -77,69 +107,54 @@ C {lab_pin.sym} 1620 190 0 1 {name=l51 lab=fast}
 C {lab_pin.sym} 1580 220 0 0 {name=l52 lab=rstb}
 C {lab_pin.sym} 1620 250 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1620 220 0 1 {name=l54 lab=VSS}
-T {RBL detector on VDDP, PMOS 2.0/0.13 against NMOS 0.2/0.4 to lift its trip point at ss, cold} 1900 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -160 0 0 {name=MDP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -190 0 1 {name=l55 lab=VDDP}
-C {lab_pin.sym} 1920 -160 0 1 {name=l56 lab=VDD}
-C {lab_pin.sym} 1880 -160 0 0 {name=l57 lab=RBL}
-C {lab_pin.sym} 1920 -130 0 1 {name=l58 lab=fire}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=MDN1 l=0.40u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 10 0 1 {name=l59 lab=fire}
-C {lab_pin.sym} 1880 40 0 0 {name=l60 lab=RBL}
-C {lab_pin.sym} 1920 70 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 1920 40 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -160 0 0 {name=MDP2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -190 0 1 {name=l63 lab=VDDP}
-C {lab_pin.sym} 2220 -160 0 1 {name=l64 lab=VDD}
-C {lab_pin.sym} 2180 -160 0 0 {name=l65 lab=fire}
-C {lab_pin.sym} 2220 -130 0 1 {name=l66 lab=fireb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 40 0 0 {name=MDN2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 10 0 1 {name=l67 lab=fireb}
-C {lab_pin.sym} 2180 40 0 0 {name=l68 lab=fire}
-C {lab_pin.sym} 2220 70 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 2220 40 0 1 {name=l70 lab=VSS}
-T {NOR(HOLD, fireb) on always-on VDD, HOLD PMOS on top at L = 0.2 um for sleep leakage} 2500 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -160 0 0 {name=MEH l=0.20u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -190 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 2520 -160 0 1 {name=l72 lab=VDD}
-C {lab_pin.sym} 2480 -160 0 0 {name=l73 lab=HOLD}
-C {lab_pin.sym} 2520 -130 0 1 {name=l74 lab=emid}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 40 0 0 {name=MEP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 10 0 1 {name=l75 lab=emid}
-C {lab_pin.sym} 2520 40 0 1 {name=l76 lab=VDD}
-C {lab_pin.sym} 2480 40 0 0 {name=l77 lab=fireb}
-C {lab_pin.sym} 2520 70 0 1 {name=l78 lab=early}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 220 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 190 0 1 {name=l79 lab=early}
-C {lab_pin.sym} 2480 220 0 0 {name=l80 lab=fireb}
-C {lab_pin.sym} 2520 250 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 2520 220 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 220 0 0 {name=MENH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 190 0 1 {name=l83 lab=early}
-C {lab_pin.sym} 2780 220 0 0 {name=l84 lab=HOLD}
-C {lab_pin.sym} 2820 250 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 2820 220 0 1 {name=l86 lab=VSS}
-T {two inverters on VDD drive SAE into 16 sense amplifiers, so SAE stays low whenever HOLD is high} 3100 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -160 0 0 {name=MCP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -190 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 3120 -160 0 1 {name=l88 lab=VDD}
-C {lab_pin.sym} 3080 -160 0 0 {name=l89 lab=early}
-C {lab_pin.sym} 3120 -130 0 1 {name=l90 lab=saeb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 40 0 0 {name=MCN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 10 0 1 {name=l91 lab=saeb}
-C {lab_pin.sym} 3080 40 0 0 {name=l92 lab=early}
-C {lab_pin.sym} 3120 70 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 3120 40 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -160 0 0 {name=MSP l=0.20u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -190 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 3420 -160 0 1 {name=l96 lab=VDD}
-C {lab_pin.sym} 3380 -160 0 0 {name=l97 lab=saeb}
-C {lab_pin.sym} 3420 -130 0 1 {name=l98 lab=SAE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 40 0 0 {name=MSN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 10 0 1 {name=l99 lab=SAE}
-C {lab_pin.sym} 3380 40 0 0 {name=l100 lab=saeb}
-C {lab_pin.sym} 3420 70 0 1 {name=l101 lab=VSS}
-C {lab_pin.sym} 3420 40 0 1 {name=l102 lab=VSS}
+T {RBL detector on VDDP, PMOS 2.0/0.13 against NMOS 0.2/0.40 to lift its trip point} 1900 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -160 0 0 {name=MDP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -190 0 1 {name=l248 lab=VDDP}
+C {lab_pin.sym} 1940 -160 0 0 {name=l249 lab=RBL}
+C {lab_pin.sym} 1980 -130 0 1 {name=l250 lab=fire}
+C {lab_pin.sym} 1980 -160 0 1 {name=l251 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 20 0 0 {name=MDN1 l=0.40u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -10 0 1 {name=l252 lab=fire}
+C {lab_pin.sym} 2240 20 0 0 {name=l253 lab=RBL}
+C {lab_pin.sym} 2280 50 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 2280 20 0 1 {name=l255 lab=VSS}
+T {NAND(fire, HOLDB) on VDDP, NMOS 3.0 for the fall that fires SAE, PMOS 1.5 to end SAE inside precharge. HOLDB keeps SAE low until wake is done} 2500 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -160 0 0 {name=MXP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -190 0 1 {name=l256 lab=VDDP}
+C {lab_pin.sym} 2540 -160 0 0 {name=l257 lab=fire}
+C {lab_pin.sym} 2580 -130 0 1 {name=l258 lab=fireb}
+C {lab_pin.sym} 2580 -160 0 1 {name=l259 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -160 0 0 {name=MXP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 -190 0 1 {name=l260 lab=VDDP}
+C {lab_pin.sym} 2840 -160 0 0 {name=l261 lab=HOLDB}
+C {lab_pin.sym} 2880 -130 0 1 {name=l262 lab=fireb}
+C {lab_pin.sym} 2880 -160 0 1 {name=l263 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 20 0 0 {name=MXN1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 -10 0 1 {name=l264 lab=fireb}
+C {lab_pin.sym} 3140 20 0 0 {name=l265 lab=fire}
+C {lab_pin.sym} 3180 50 0 1 {name=l266 lab=xmid}
+C {lab_pin.sym} 3180 20 0 1 {name=l267 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 20 0 0 {name=MXN2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 -10 0 1 {name=l268 lab=xmid}
+C {lab_pin.sym} 3440 20 0 0 {name=l269 lab=HOLDB}
+C {lab_pin.sym} 3480 50 0 1 {name=l270 lab=VSS}
+C {lab_pin.sym} 3480 20 0 1 {name=l271 lab=VSS}
+T {SAE driver on VDDP for 16 sense amplifiers, PMOS 14.0/0.13 for the rise. In sleep VDDP is off and the always-on clamp on HOLD holds SAE low} 3700 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -160 0 0 {name=MSP l=0.13u w=14.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 -190 0 1 {name=l272 lab=VDDP}
+C {lab_pin.sym} 3740 -160 0 0 {name=l273 lab=fireb}
+C {lab_pin.sym} 3780 -130 0 1 {name=l274 lab=SAE}
+C {lab_pin.sym} 3780 -160 0 1 {name=l275 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 20 0 0 {name=MSN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 -10 0 1 {name=l276 lab=SAE}
+C {lab_pin.sym} 4040 20 0 0 {name=l277 lab=fireb}
+C {lab_pin.sym} 4080 50 0 1 {name=l278 lab=VSS}
+C {lab_pin.sym} 4080 20 0 1 {name=l279 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 20 0 0 {name=MSH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 -10 0 1 {name=l280 lab=SAE}
+C {lab_pin.sym} 4340 20 0 0 {name=l281 lab=HOLD}
+C {lab_pin.sym} 4380 50 0 1 {name=l282 lab=VSS}
+C {lab_pin.sym} 4380 20 0 1 {name=l283 lab=VSS}
 T {16 idle loads, one per row, pass gate and pull-down off} 40 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MG0 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=g0d lab=RBL}

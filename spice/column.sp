@@ -23,7 +23,7 @@ xcell15 BL BLB WL15 VDDC VDD VSS bitcell
 * periphery
 xheader ASTON HOLD HOLDB VDDC VDD VDDP VSS header
 xprech BL BLB PCHB WEN D AST ASTON VDD VDDP VSS prech_write
-xsense BL BLB SAE Q VDD VDDP VDDL VSS sense_amp
+xsense BL BLB SAE HOLD HOLDB Q VDD VDDP VDDL VSS sense_amp
 
 * wire estimates until layout
 xwbl BL VSS cparasitic c=9f

@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(SCRIPTS))
 from access import measure  # noqa: E402
-from waves import DataError, read_sequence  # noqa: E402
+from waves import DataError, read_sequence, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_EDGE = 15e-9
@@ -88,6 +89,16 @@ def test_no_change_fails(tmp_path):
     waves = synthesize([0x0000, 0x0000], [{}, {}])
     with pytest.raises(DataError):
         measure(cycles, waves)
+
+
+def test_glitching_bit_is_timed_at_its_last_crossing():
+    # Q0 crosses 1.05 ns after the edge, falls back and crosses again at 2.25 ns.
+    # Q3 settles once at 1.55 ns, so taking first crossings would give 1.55 ns.
+    cycles = read_sequence(CASES / "access_glitch.seq")
+    waves = read_wrdata(CASES / "access_glitch.dat")
+    figures = measure(cycles, waves)
+    assert figures["read_access_ns"] == pytest.approx(2.25, abs=0.005)
+    assert figures["reads_timed"] == 1
 
 
 def write_wrdata(path, data):
