@@ -15,7 +15,7 @@ T {RBL wire, same estimate as a bitline} 340 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -160 0 0 {name=CW model=cparasitic C=9f spiceprefix=X}
 C {lab_pin.sym} 400 -190 0 1 {name=l5 lab=RBL}
 C {lab_pin.sym} 400 -130 0 1 {name=l6 lab=VSS}
-T {stacks copy the cell's pass gate and pull-down, 4 on RST in both ranges and 2 more on fast in the fast range (RSEL = 0), so SAE fires at about the same split in both} 40 -40 0 0 0.2 0.2 {}
+T {stacks copy the cell's pass gate and pull-down, 2 on RST in both ranges and 4 more on fast in the fast range (RSEL = 0), the low range with fewer so that SAE comes late enough for the weakest cell at 0.90 V} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MA1 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l200 lab=RBL}
 C {lab_pin.sym} 80 40 0 0 {name=l201 lab=DWL}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l218 lab=act3}
 C {lab_pin.sym} 420 40 0 1 {name=l219 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=MB3 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 190 0 1 {name=l220 lab=act3}
-C {lab_pin.sym} 380 220 0 0 {name=l221 lab=RST}
+C {lab_pin.sym} 380 220 0 0 {name=l221 lab=fast}
 C {lab_pin.sym} 420 250 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} 420 220 0 1 {name=l223 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 40 0 0 {name=MA4 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 570 70 0 1 {name=l226 lab=act4}
 C {lab_pin.sym} 570 40 0 1 {name=l227 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 220 0 0 {name=MB4 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 190 0 1 {name=l228 lab=act4}
-C {lab_pin.sym} 530 220 0 0 {name=l229 lab=RST}
+C {lab_pin.sym} 530 220 0 0 {name=l229 lab=fast}
 C {lab_pin.sym} 570 250 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 570 220 0 1 {name=l231 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=MA5 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1620 190 0 1 {name=l51 lab=fast}
 C {lab_pin.sym} 1580 220 0 0 {name=l52 lab=rstb}
 C {lab_pin.sym} 1620 250 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1620 220 0 1 {name=l54 lab=VSS}
-T {RBL detector on VDDP, PMOS 2.0/0.13 against NMOS 0.2/0.40 to lift its trip point} 1900 -240 0 0 0.2 0.2 {}
+T {RBL detector on VDDP, PMOS 2.0/0.13 against NMOS 0.2/0.40 to lift its trip point. While HOLD is high the always-on 3.0/0.13 holds fire low against MDP1, so SAE stays low until wake is done} 1900 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -160 0 0 {name=MDP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -190 0 1 {name=l248 lab=VDDP}
 C {lab_pin.sym} 1940 -160 0 0 {name=l249 lab=RBL}
@@ -118,43 +118,54 @@ C {lab_pin.sym} 2280 -10 0 1 {name=l252 lab=fire}
 C {lab_pin.sym} 2240 20 0 0 {name=l253 lab=RBL}
 C {lab_pin.sym} 2280 50 0 1 {name=l254 lab=VSS}
 C {lab_pin.sym} 2280 20 0 1 {name=l255 lab=VSS}
-T {NAND(fire, HOLDB) on VDDP, NMOS 3.0 for the fall that fires SAE, PMOS 1.5 to end SAE inside precharge. HOLDB keeps SAE low until wake is done} 2500 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -160 0 0 {name=MXP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -190 0 1 {name=l256 lab=VDDP}
-C {lab_pin.sym} 2540 -160 0 0 {name=l257 lab=fire}
-C {lab_pin.sym} 2580 -130 0 1 {name=l258 lab=fireb}
-C {lab_pin.sym} 2580 -160 0 1 {name=l259 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -160 0 0 {name=MXP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2880 -190 0 1 {name=l260 lab=VDDP}
-C {lab_pin.sym} 2840 -160 0 0 {name=l261 lab=HOLDB}
-C {lab_pin.sym} 2880 -130 0 1 {name=l262 lab=fireb}
-C {lab_pin.sym} 2880 -160 0 1 {name=l263 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 20 0 0 {name=MDH l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 -10 0 1 {name=l256 lab=fire}
+C {lab_pin.sym} 2540 20 0 0 {name=l257 lab=HOLD}
+C {lab_pin.sym} 2580 50 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 2580 20 0 1 {name=l259 lab=VSS}
+T {fire reset on VDDP, 1.0/0.13 pulls fire low as soon as precharge starts, so SAE ends and the SA reconnects while the bitlines are still precharging} 1900 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 380 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 350 0 1 {name=l260 lab=VDDP}
+C {lab_pin.sym} 1940 380 0 0 {name=l261 lab=PCHB}
+C {lab_pin.sym} 1980 410 0 1 {name=l262 lab=pch}
+C {lab_pin.sym} 1980 380 0 1 {name=l263 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 560 0 0 {name=MNI l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 530 0 1 {name=l264 lab=pch}
+C {lab_pin.sym} 2240 560 0 0 {name=l265 lab=PCHB}
+C {lab_pin.sym} 2280 590 0 1 {name=l266 lab=VSS}
+C {lab_pin.sym} 2280 560 0 1 {name=l267 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 560 0 0 {name=MDR l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 530 0 1 {name=l268 lab=fire}
+C {lab_pin.sym} 2540 560 0 0 {name=l269 lab=pch}
+C {lab_pin.sym} 2580 590 0 1 {name=l270 lab=VSS}
+C {lab_pin.sym} 2580 560 0 1 {name=l271 lab=VSS}
+T {inverter on VDDP, NMOS 3.0 for the fall that fires SAE, PMOS 1.5 to end SAE inside precharge} 2800 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -160 0 0 {name=MXP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 -190 0 1 {name=l272 lab=VDDP}
+C {lab_pin.sym} 2840 -160 0 0 {name=l273 lab=fire}
+C {lab_pin.sym} 2880 -130 0 1 {name=l274 lab=fireb}
+C {lab_pin.sym} 2880 -160 0 1 {name=l275 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 20 0 0 {name=MXN1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 -10 0 1 {name=l264 lab=fireb}
-C {lab_pin.sym} 3140 20 0 0 {name=l265 lab=fire}
-C {lab_pin.sym} 3180 50 0 1 {name=l266 lab=xmid}
-C {lab_pin.sym} 3180 20 0 1 {name=l267 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3460 20 0 0 {name=MXN2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 -10 0 1 {name=l268 lab=xmid}
-C {lab_pin.sym} 3440 20 0 0 {name=l269 lab=HOLDB}
-C {lab_pin.sym} 3480 50 0 1 {name=l270 lab=VSS}
-C {lab_pin.sym} 3480 20 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 3180 -10 0 1 {name=l276 lab=fireb}
+C {lab_pin.sym} 3140 20 0 0 {name=l277 lab=fire}
+C {lab_pin.sym} 3180 50 0 1 {name=l278 lab=VSS}
+C {lab_pin.sym} 3180 20 0 1 {name=l279 lab=VSS}
 T {SAE driver on VDDP for 16 sense amplifiers, PMOS 14.0/0.13 for the rise. In sleep VDDP is off and the always-on clamp on HOLD holds SAE low} 3700 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -160 0 0 {name=MSP l=0.13u w=14.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3780 -190 0 1 {name=l272 lab=VDDP}
-C {lab_pin.sym} 3740 -160 0 0 {name=l273 lab=fireb}
-C {lab_pin.sym} 3780 -130 0 1 {name=l274 lab=SAE}
-C {lab_pin.sym} 3780 -160 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 3780 -190 0 1 {name=l280 lab=VDDP}
+C {lab_pin.sym} 3740 -160 0 0 {name=l281 lab=fireb}
+C {lab_pin.sym} 3780 -130 0 1 {name=l282 lab=SAE}
+C {lab_pin.sym} 3780 -160 0 1 {name=l283 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4060 20 0 0 {name=MSN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 -10 0 1 {name=l276 lab=SAE}
-C {lab_pin.sym} 4040 20 0 0 {name=l277 lab=fireb}
-C {lab_pin.sym} 4080 50 0 1 {name=l278 lab=VSS}
-C {lab_pin.sym} 4080 20 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 4080 -10 0 1 {name=l284 lab=SAE}
+C {lab_pin.sym} 4040 20 0 0 {name=l285 lab=fireb}
+C {lab_pin.sym} 4080 50 0 1 {name=l286 lab=VSS}
+C {lab_pin.sym} 4080 20 0 1 {name=l287 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 20 0 0 {name=MSH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4380 -10 0 1 {name=l280 lab=SAE}
-C {lab_pin.sym} 4340 20 0 0 {name=l281 lab=HOLD}
-C {lab_pin.sym} 4380 50 0 1 {name=l282 lab=VSS}
-C {lab_pin.sym} 4380 20 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 4380 -10 0 1 {name=l288 lab=SAE}
+C {lab_pin.sym} 4340 20 0 0 {name=l289 lab=HOLD}
+C {lab_pin.sym} 4380 50 0 1 {name=l290 lab=VSS}
+C {lab_pin.sym} 4380 20 0 1 {name=l291 lab=VSS}
 T {16 idle loads, one per row, pass gate and pull-down off} 40 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MG0 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=g0d lab=RBL}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 380 -70 0 1 {name=l13 lab=slb}
 C {lab_pin.sym} 340 -40 0 0 {name=l14 lab=HOLD}
 C {lab_pin.sym} 380 -10 0 1 {name=l15 lab=ir}
 C {lab_pin.sym} 380 -40 0 1 {name=l16 lab=VDD}
-T {latch on VDDP, wells on VDD, input pair 1.0/0.15 sized for offset} 800 -300 0 0 0.2 0.2 {}
+T {latch on VDDP, wells on VDD, input pair 1.6/0.2 sized for offset} 800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -220 0 0 {name=MLPL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -250 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 840 -220 0 0 {name=l18 lab=slb}
@@ -37,12 +37,12 @@ C {lab_pin.sym} 1180 -250 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 1140 -220 0 0 {name=l22 lab=sl}
 C {lab_pin.sym} 1180 -190 0 1 {name=l23 lab=slb}
 C {lab_pin.sym} 1180 -220 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -40 0 0 {name=MLNL l=0.15u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -40 0 0 {name=MLNL l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -70 0 1 {name=l25 lab=sl}
 C {lab_pin.sym} 840 -40 0 0 {name=l26 lab=slb}
 C {lab_pin.sym} 880 -10 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 880 -40 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -40 0 0 {name=MLNR l=0.15u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -40 0 0 {name=MLNR l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -70 0 1 {name=l29 lab=slb}
 C {lab_pin.sym} 1140 -40 0 0 {name=l30 lab=sl}
 C {lab_pin.sym} 1180 -10 0 1 {name=l31 lab=tail}
@@ -121,29 +121,29 @@ C {lab_pin.sym} 880 730 0 1 {name=l85 lab=setl}
 C {lab_pin.sym} 840 760 0 0 {name=l86 lab=SAE}
 C {lab_pin.sym} 880 790 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 880 760 0 1 {name=l88 lab=VSS}
-T {shifter set devices 2.0/0.13 take Q straight from the SA over one SAE foot 2.0/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V} 1600 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MFA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shifter set devices 2.5/0.13 take Q straight from the SA over one SAE foot 2.5/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V} 1600 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MFA l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 1 {name=l89 lab=na}
 C {lab_pin.sym} 1640 580 0 0 {name=l90 lab=one}
 C {lab_pin.sym} 1680 610 0 1 {name=l91 lab=sets}
 C {lab_pin.sym} 1680 580 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 580 0 0 {name=MFB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 580 0 0 {name=MFB l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 550 0 1 {name=l93 lab=nb}
 C {lab_pin.sym} 1940 580 0 0 {name=l94 lab=zero}
 C {lab_pin.sym} 1980 610 0 1 {name=l95 lab=sets}
 C {lab_pin.sym} 1980 580 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 760 0 0 {name=MES l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 760 0 0 {name=MES l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 730 0 1 {name=l97 lab=sets}
 C {lab_pin.sym} 1640 760 0 0 {name=l98 lab=SAE}
 C {lab_pin.sym} 1680 790 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1680 760 0 1 {name=l100 lab=VSS}
-T {shifter to VDDL, PMOS 0.4/0.2 weak enough to lose to the set devices. Its static NMOS 0.3/0.13 restore Q from the latch after VDDL returns} 0 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shifter to VDDL, PMOS 0.5/0.2 weak enough to lose to the set devices. Its static NMOS 0.3/0.13 restore Q from the latch after VDDL returns} 0 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1350 0 1 {name=l101 lab=VDDL}
 C {lab_pin.sym} 40 1380 0 0 {name=l102 lab=nb}
 C {lab_pin.sym} 80 1410 0 1 {name=l103 lab=na}
 C {lab_pin.sym} 80 1380 0 1 {name=l104 lab=VDDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1350 0 1 {name=l105 lab=VDDL}
 C {lab_pin.sym} 340 1380 0 0 {name=l106 lab=na}
 C {lab_pin.sym} 380 1410 0 1 {name=l107 lab=nb}
@@ -158,22 +158,17 @@ C {lab_pin.sym} 380 1530 0 1 {name=l113 lab=nb}
 C {lab_pin.sym} 340 1560 0 0 {name=l114 lab=qlb}
 C {lab_pin.sym} 380 1590 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 380 1560 0 1 {name=l116 lab=VSS}
-T {Q driver on VDDL, PMOS 1.2/0.2 at the longer L and the pull-down as two stacked 0.8/0.13, both for sleep leakage} 800 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1380 0 0 {name=MQP l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Q driver on VDDL, 0.8/0.2 and 0.5/0.13, PMOS at L = 0.2 um for sleep leakage and light on na} 800 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1380 0 0 {name=MQP l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1350 0 1 {name=l117 lab=VDDL}
 C {lab_pin.sym} 840 1380 0 0 {name=l118 lab=na}
 C {lab_pin.sym} 880 1410 0 1 {name=l119 lab=Q}
 C {lab_pin.sym} 880 1380 0 1 {name=l120 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1380 0 0 {name=MQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1380 0 0 {name=MQN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1350 0 1 {name=l121 lab=Q}
 C {lab_pin.sym} 1140 1380 0 0 {name=l122 lab=na}
-C {lab_pin.sym} 1180 1410 0 1 {name=l123 lab=qn}
+C {lab_pin.sym} 1180 1410 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1180 1380 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1560 0 0 {name=MQN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 1530 0 1 {name=l125 lab=qn}
-C {lab_pin.sym} 840 1560 0 0 {name=l126 lab=na}
-C {lab_pin.sym} 880 1590 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 880 1560 0 1 {name=l128 lab=VSS}
 C {iopin.sym} 0 -620 0 0 {name=p1 lab=BL}
 C {iopin.sym} 0 -600 0 0 {name=p2 lab=BLB}
 C {ipin.sym} 0 -580 0 0 {name=p3 lab=SAE}
