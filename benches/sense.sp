@@ -103,6 +103,9 @@ xbsae2 sae2 sae2_in vdd 0 sg13g2_buf_1
 xsa ina inb sae2 hold holdb qsa vdd vddp vddl 0 sense_amp
 xqsaload qsaload qsa vddl 0 sg13g2_inv_1
 
+* output latches at 0, so the first read of a 1 toggles Q and no latch starts halfway
+.ic v(xcol.xsense.ql)=0 v(xcol.xsense.qlb)={vdd} v(xsa.ql)=0 v(xsa.qlb)={vdd}
+
 * stored data: even rows 1, odd rows 0
 .ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0 v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
 .ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0 v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}

@@ -137,23 +137,23 @@ C {lab_pin.sym} 1680 730 0 1 {name=l97 lab=sets}
 C {lab_pin.sym} 1640 760 0 0 {name=l98 lab=SAE}
 C {lab_pin.sym} 1680 790 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1680 760 0 1 {name=l100 lab=VSS}
-T {shifter to VDDL, PMOS 0.5/0.2 weak enough to lose to the set devices. Its static NMOS 0.3/0.13 restore Q from the latch after VDDL returns} 0 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shifter to VDDL, PMOS 0.4/0.2 weak enough to lose to the set devices and to the static NMOS 0.6/0.13, which restore Q from the latch after VDDL returns, at VDD 0.9 V against VDDL 1.32 V} 0 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1350 0 1 {name=l101 lab=VDDL}
 C {lab_pin.sym} 40 1380 0 0 {name=l102 lab=nb}
 C {lab_pin.sym} 80 1410 0 1 {name=l103 lab=na}
 C {lab_pin.sym} 80 1380 0 1 {name=l104 lab=VDDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1350 0 1 {name=l105 lab=VDDL}
 C {lab_pin.sym} 340 1380 0 0 {name=l106 lab=na}
 C {lab_pin.sym} 380 1410 0 1 {name=l107 lab=nb}
 C {lab_pin.sym} 380 1380 0 1 {name=l108 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=MSNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=MSNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1530 0 1 {name=l109 lab=na}
 C {lab_pin.sym} 40 1560 0 0 {name=l110 lab=ql}
 C {lab_pin.sym} 80 1590 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 80 1560 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1560 0 0 {name=MSNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1560 0 0 {name=MSNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1530 0 1 {name=l113 lab=nb}
 C {lab_pin.sym} 340 1560 0 0 {name=l114 lab=qlb}
 C {lab_pin.sym} 380 1590 0 1 {name=l115 lab=VSS}
