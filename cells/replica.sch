@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {replica bitline timer for SAE} 0 -420 0 0 0.3 0.3 {}
-T {precharge 1.0/0.13 as on a real bitline, so RBL and SAE recover within the precharge phase} 40 -240 0 0 0.2 0.2 {}
+T {precharge 1.0/0.13 on DWL, so RBL recovers as soon as the access ends and is high through sleep and wake} 40 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -160 0 0 {name=MPC l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -190 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 80 -160 0 0 {name=l2 lab=PCHB}
+C {lab_pin.sym} 80 -160 0 0 {name=l2 lab=DWL}
 C {lab_pin.sym} 120 -130 0 1 {name=l3 lab=RBL}
 C {lab_pin.sym} 120 -160 0 1 {name=l4 lab=VDD}
 T {RBL wire, same estimate as a bitline} 340 -240 0 0 0.2 0.2 {}
@@ -123,24 +123,24 @@ C {lab_pin.sym} 2580 -10 0 1 {name=l256 lab=fire}
 C {lab_pin.sym} 2540 20 0 0 {name=l257 lab=HOLD}
 C {lab_pin.sym} 2580 50 0 1 {name=l258 lab=VSS}
 C {lab_pin.sym} 2580 20 0 1 {name=l259 lab=VSS}
-T {fire reset on VDDP, 1.0/0.13 pulls fire low as soon as precharge starts, so SAE ends and the SA reconnects while the bitlines are still precharging} 1900 300 0 0 0.2 0.2 {}
+T {fire reset on VDDP, 1.0/0.13 pulls fire low as soon as DWL falls, so SAE ends with the access and the SA reconnects to bitlines that still hold its own data} 1900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 380 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 350 0 1 {name=l260 lab=VDDP}
-C {lab_pin.sym} 1940 380 0 0 {name=l261 lab=PCHB}
-C {lab_pin.sym} 1980 410 0 1 {name=l262 lab=pch}
+C {lab_pin.sym} 1940 380 0 0 {name=l261 lab=DWL}
+C {lab_pin.sym} 1980 410 0 1 {name=l262 lab=dwlb}
 C {lab_pin.sym} 1980 380 0 1 {name=l263 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 560 0 0 {name=MNI l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 530 0 1 {name=l264 lab=pch}
-C {lab_pin.sym} 2240 560 0 0 {name=l265 lab=PCHB}
+C {lab_pin.sym} 2280 530 0 1 {name=l264 lab=dwlb}
+C {lab_pin.sym} 2240 560 0 0 {name=l265 lab=DWL}
 C {lab_pin.sym} 2280 590 0 1 {name=l266 lab=VSS}
 C {lab_pin.sym} 2280 560 0 1 {name=l267 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 560 0 0 {name=MDR l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 530 0 1 {name=l268 lab=fire}
-C {lab_pin.sym} 2540 560 0 0 {name=l269 lab=pch}
+C {lab_pin.sym} 2540 560 0 0 {name=l269 lab=dwlb}
 C {lab_pin.sym} 2580 590 0 1 {name=l270 lab=VSS}
 C {lab_pin.sym} 2580 560 0 1 {name=l271 lab=VSS}
-T {inverter on VDDP, NMOS 3.0 for the fall that fires SAE, PMOS 1.5 to end SAE inside precharge} 2800 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -160 0 0 {name=MXP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter on VDDP, NMOS 3.0 for the fall that fires SAE, PMOS 2.5 to end SAE soon after the access} 2800 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -160 0 0 {name=MXP1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 -190 0 1 {name=l272 lab=VDDP}
 C {lab_pin.sym} 2840 -160 0 0 {name=l273 lab=fire}
 C {lab_pin.sym} 2880 -130 0 1 {name=l274 lab=fireb}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 3780 -190 0 1 {name=l280 lab=VDDP}
 C {lab_pin.sym} 3740 -160 0 0 {name=l281 lab=fireb}
 C {lab_pin.sym} 3780 -130 0 1 {name=l282 lab=SAE}
 C {lab_pin.sym} 3780 -160 0 1 {name=l283 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4060 20 0 0 {name=MSN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 20 0 0 {name=MSN l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 -10 0 1 {name=l284 lab=SAE}
 C {lab_pin.sym} 4040 20 0 0 {name=l285 lab=fireb}
 C {lab_pin.sym} 4080 50 0 1 {name=l286 lab=VSS}
