@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak samples samples-snm samples-sense clean
+.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast samples samples-snm samples-sense crossings clean
 
 all: cells rtl
 
@@ -49,6 +49,7 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "read_leak"\ndeck = "benches/read_leak.sp"\n' >> $@
+	printf '[[bench]]\nname = "sleep_split"\ndeck = "benches/sleep_split.sp"\npost = "python3 scripts/sleep_split.py"\n' >> $@
 
 # four accesses at ss, 0.90 V: CPU seconds and Newton iterations of the whole macro, from run.log
 probe: all $(VENV)/bin/python build/extra.toml
@@ -61,6 +62,15 @@ cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml periphery_leak --corner ff
 	signoff sim build/extra.toml read_leak --corner ff
 
+# sleep leakage of the whole macro by block and supply at ff, 85 C, 1.32 V
+sleep-split: all $(VENV)/bin/python build/extra.toml
+	python3 scripts/split_supplies.py
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml sleep_split --corner ff
+
+# the wake at the shortest clock of the benches, ss, 0.90 V
+wake-fast: all $(VENV)/bin/python
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml wake --corner ss --at vdd=0.9 --at period=8n --out build/signoff/wake-fast
+
 # 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
 SAMPLE_CORES ?= 2
@@ -72,6 +82,31 @@ samples-snm: cells $(VENV)/bin/python
 
 samples-sense: cells $(VENV)/bin/python
 	$(SAMPLE_RUN) --out build/samples/sense sense --corner ss --at vdd=0.9
+
+# supply and capacitor crossings outside CI, recorded in doc/recorded_runs.md
+# The cap corner scales the MIM capacitors and the wire estimates together, so the assist share
+# is run with the transistor corner's opposite.
+CROSS_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/crossings.toml
+CROSS_SUPPLIES = ss_vddl_high ff_vddl_low fs_vdd_high sf_vdd_high
+CROSS_BENCHES = write wake sense
+CROSS_JOBS ?= 2
+
+build/crossings.toml: signoff/bitline.toml
+	@mkdir -p build
+	printf 'include = "signoff/bitline.toml"\n' > $@
+	printf '[[corner]]\nname = "ss_vddl_high"\nprocess = "ss"\nvdd = 0.9\ntemp = -40\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = {vddl = 1.32}\n' >> $@
+	printf '[[corner]]\nname = "ff_vddl_low"\nprocess = "ff"\nvdd = 0.9\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "fs_vdd_high"\nprocess = "fs"\nvdd = 1.32\ntemp = 85\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "sf_vdd_high"\nprocess = "sf"\nvdd = 1.32\ntemp = -40\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "ss_cap_low"\nprocess = "ss"\nvdd = 0.9\ntemp = -40\nres = "wcs"\ncap = "bcs"\nhbt = "wcs"\nparams = {vddl = 1.08}\n' >> $@
+	printf '[[corner]]\nname = "ff_cap_high"\nprocess = "ff"\nvdd = 0.9\ntemp = 85\nres = "bcs"\ncap = "wcs"\nhbt = "bcs"\nparams = {vddl = 1.32}\n' >> $@
+
+crossings: all $(VENV)/bin/python build/crossings.toml
+	@mkdir -p build/crossings
+	( for corner in $(CROSS_SUPPLIES); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done; \
+	  echo "write ss_cap_low"; echo "write ff_cap_high" ) | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c '$(CROSS_RUN) $$0 --corner $$1 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	  echo "$$0 $$1: $$(tail -n 1 build/crossings/$$0-$$1.log)"'
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import make_sequences  # noqa: E402
+from pattern_check import accesses  # noqa: E402
 from waves import read_sequence  # noqa: E402
 
 
@@ -66,13 +67,33 @@ def test_access_reads_toggle_every_bit():
             previous = memory[row]
 
 
-def test_sleep_and_wake_start_asleep_then_read():
-    for build in (make_sequences.sleep, make_sequences.wake):
+def test_every_requested_access_is_taken():
+    for name, build in make_sequences.SEQUENCES.items():
         cycles = build()
-        asleep = [cycle == make_sequences.SLEEP for cycle in cycles]
-        wake = asleep.index(False)
-        assert wake >= 2 and not any(asleep[wake:])
-        assert all(cycle[:2] == (1, 0) for cycle in cycles[wake:])
+        requested = [line for line, cycle in enumerate(cycles) if cycle[0]]
+        assert requested and all(accesses(cycles)[line] for line in requested), name
+
+
+def test_sleep_and_wake_start_asleep():
+    for build in (make_sequences.sleep, make_sequences.wake):
+        assert build()[0] == make_sequences.SLEEP
+
+
+def test_wake_reads_at_the_first_edge_allowed():
+    cycles = make_sequences.wake()
+    # sleep_req falls just after edge 0, ready rises at edge 1, the read goes at edge 2
+    assert cycles[:2] == [make_sequences.SLEEP, make_sequences.WAKE]
+    assert cycles[2][:3] == (1, 0, 0)
+
+
+def test_sleep_reads_every_row_after_one_wake():
+    cycles = make_sequences.sleep()
+    kinds = accesses(cycles)
+    wake = make_sequences.SLEEP_CYCLES
+    assert cycles[:wake] == [make_sequences.SLEEP] * wake and cycles[wake] == make_sequences.WAKE
+    assert kinds[wake + 1:] == ["read"] * 16
+    # rows in order, so every read flips every bit of Q
+    assert [cycle[3] for cycle in cycles[wake + 1:]] == list(range(16))
 
 
 def test_supply_alternates_reads_and_writes_that_flip_the_preset():
