@@ -121,13 +121,13 @@ C {lab_pin.sym} 880 730 0 1 {name=l85 lab=setl}
 C {lab_pin.sym} 840 760 0 0 {name=l86 lab=SAE}
 C {lab_pin.sym} 880 790 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 880 760 0 1 {name=l88 lab=VSS}
-T {shifter set devices 2.5/0.13 take Q straight from the SA over one SAE foot 2.5/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V} 1600 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MFA l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shifter set devices 1.5/0.13 take Q straight from the SA over one SAE foot 2.5/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V} 1600 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MFA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 1 {name=l89 lab=na}
 C {lab_pin.sym} 1640 580 0 0 {name=l90 lab=one}
 C {lab_pin.sym} 1680 610 0 1 {name=l91 lab=sets}
 C {lab_pin.sym} 1680 580 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 580 0 0 {name=MFB l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 580 0 0 {name=MFB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 550 0 1 {name=l93 lab=nb}
 C {lab_pin.sym} 1940 580 0 0 {name=l94 lab=zero}
 C {lab_pin.sym} 1980 610 0 1 {name=l95 lab=sets}
@@ -137,34 +137,34 @@ C {lab_pin.sym} 1680 730 0 1 {name=l97 lab=sets}
 C {lab_pin.sym} 1640 760 0 0 {name=l98 lab=SAE}
 C {lab_pin.sym} 1680 790 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1680 760 0 1 {name=l100 lab=VSS}
-T {shifter to VDDL, PMOS 0.4/0.2 weak enough to lose to the set devices and to the static NMOS 0.6/0.13, which restore Q from the latch after VDDL returns, at VDD 0.9 V against VDDL 1.32 V} 0 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shifter to VDDL, PMOS 0.3/0.3 weak enough to lose to the set devices and to the static NMOS 0.3/0.13, which restore Q from the latch after VDDL returns, at VDD 0.9 V against VDDL 1.32 V} 0 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1380 0 0 {name=MSPA l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1350 0 1 {name=l101 lab=VDDL}
 C {lab_pin.sym} 40 1380 0 0 {name=l102 lab=nb}
 C {lab_pin.sym} 80 1410 0 1 {name=l103 lab=na}
 C {lab_pin.sym} 80 1380 0 1 {name=l104 lab=VDDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1380 0 0 {name=MSPB l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1350 0 1 {name=l105 lab=VDDL}
 C {lab_pin.sym} 340 1380 0 0 {name=l106 lab=na}
 C {lab_pin.sym} 380 1410 0 1 {name=l107 lab=nb}
 C {lab_pin.sym} 380 1380 0 1 {name=l108 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=MSNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=MSNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1530 0 1 {name=l109 lab=na}
 C {lab_pin.sym} 40 1560 0 0 {name=l110 lab=ql}
 C {lab_pin.sym} 80 1590 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 80 1560 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1560 0 0 {name=MSNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1560 0 0 {name=MSNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1530 0 1 {name=l113 lab=nb}
 C {lab_pin.sym} 340 1560 0 0 {name=l114 lab=qlb}
 C {lab_pin.sym} 380 1590 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 380 1560 0 1 {name=l116 lab=VSS}
-T {Q driver on VDDL, 0.8/0.2 and 0.5/0.13, PMOS at L = 0.2 um for sleep leakage and light on na} 800 1300 0 0 0.2 0.2 {}
+T {Q driver on VDDL, 0.8/0.2 and 0.3/0.13, small for sleep leakage on VDDL} 800 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 1380 0 0 {name=MQP l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1350 0 1 {name=l117 lab=VDDL}
 C {lab_pin.sym} 840 1380 0 0 {name=l118 lab=na}
 C {lab_pin.sym} 880 1410 0 1 {name=l119 lab=Q}
 C {lab_pin.sym} 880 1380 0 1 {name=l120 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1380 0 0 {name=MQN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1380 0 0 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1350 0 1 {name=l121 lab=Q}
 C {lab_pin.sym} 1140 1380 0 0 {name=l122 lab=na}
 C {lab_pin.sym} 1180 1410 0 1 {name=l123 lab=VSS}
