@@ -48,6 +48,7 @@ build/extra.toml: signoff/bitline.toml
 	printf '[[bench]]\nname = "probe"\ndeck = "benches/probe.sp"\npost = "python3 scripts/pattern_check.py tests/cases/probe.seq"\n' >> $@
 	printf '[[bench]]\nname = "cell_leak"\ndeck = "benches/cell_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "periphery_leak"\ndeck = "benches/periphery_leak.sp"\n' >> $@
+	printf '[[bench]]\nname = "read_leak"\ndeck = "benches/read_leak.sp"\n' >> $@
 	printf '[[bench]]\nname = "sleep_split"\ndeck = "benches/sleep_split.sp"\npost = "python3 scripts/sleep_split.py"\n' >> $@
 	printf '[[bench]]\nname = "header_leak"\ndeck = "benches/header_leak.sp"\n' >> $@
 
@@ -56,11 +57,12 @@ probe: all $(VENV)/bin/python build/extra.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/extra.toml probe --corner ss --at vdd=0.9
 
 # one cell's leakage in both data states at ff, 85 C, 1.32 V, the column periphery's asleep,
-# and one settled header with its column's cells
+# one settled header with its column's cells, and the read path's with its bitlines settled
 cell-leak: cells build/extra.toml
 	signoff sim build/extra.toml cell_leak --corner ff
 	signoff sim build/extra.toml periphery_leak --corner ff
 	signoff sim build/extra.toml header_leak --corner ff
+	signoff sim build/extra.toml read_leak --corner ff
 
 # The assist share at its weakest: slow transistors, the MIM capacitor at its low corner (0.9)
 # and the wire loads 20% over their estimate (0.9 x 1.333)
