@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense crossings clean
+.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write crossings clean
 
 all: cells rtl
 
@@ -82,13 +82,16 @@ wake-fast: all $(VENV)/bin/python
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
 SAMPLE_CORES ?= 2
 
-samples: samples-snm samples-sense
+samples: samples-snm samples-sense samples-write
 
 samples-snm: cells $(VENV)/bin/python
 	$(SAMPLE_RUN) --out build/samples/snm snm
 
 samples-sense: cells $(VENV)/bin/python
 	$(SAMPLE_RUN) --out build/samples/sense sense --corner ss --at vdd=0.9
+
+samples-write: cells $(VENV)/bin/python
+	$(SAMPLE_RUN) --out build/samples/write write_mismatch --corner ss --at vdd=0.9
 
 # supply and capacitor crossings outside CI, recorded in doc/recorded_runs.md
 # The cap corner scales the MIM capacitors and the wire estimates together, so the assist share

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic, and the findings below were
-fixed in it. A second reading of the plan added cases S1 to S4. Each row names the failing case,
+fixed in it. A second reading of the plan added cases S1 to S4, and a review of the first cut
+added findings 12 to 23. Each row names the failing case,
 its severity, what we did about it and the test or run that covers it. Where the test is not built
 yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -93,27 +94,121 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - On wake the WL clamps and the HG forcing release before VDDP is up, so a half-powered
        decoder raises wordlines on discharged bitlines
      - high
-     - WL clamps, HG forcing, assist switches, precharge forcing and the SAE hold are all
-       released by HOLD, which falls only after VDDP is good plus a short delay
-     - Wake bench from a discharged VDDP checks every cell (row wake_cells_lost, 0 cells lost
-       at ss, 0.90 and 1.08 V)
+     - WL clamps, HG forcing, assist switches, WEN, ASTEN and the SAE hold are all released by
+       HOLD, which falls only after the VDDP detector and a delay. Precharge is on from WAKE
+       until HOLD falls, so the bitlines are high first
+     - Wake bench from the collapsed state (VDDP, bitlines, SA nodes and assist capacitors at
+       0 V): rows wake_cells_lost (0 cells) and wake_early_move (largest swing of a wordline,
+       header gate or assist switch gate before HOLD releases, 4.1% of VDD at ss, 0.90 V).
+       WEN and ASTEN still rise to 0.22 to 0.40 V while VDDP ramps, which moves no cell
    * - S2
      - Unbounded skew between controller outputs loses a write or fires SAE early
      - high
-     - Only WLEN and PRE switch at the rising edge. WREN, ASSIST, RSTART and RSEL are levels set
-       in the clock-low phase and latched by WLEN. Precharge turns off from whichever of PRE
+     - WREN, ASSIST, RSTART and RSEL are levels set in the clock-low phase and latched by WLEN.
+       Precharge turns off, and the write drivers and the assist start, on whichever of PRE
        and WLEN comes first
-     - Pattern and access benches. A skewed co-simulation is not run yet
+     - Column write bench with PRE 0.3 ns late (396 ps) and 0.3 ns early (196 ps) against
+       271 ps with both together. The co-simulation with the routed controller's skews needs
+       the flow and is not run yet (``skewed_cosim`` in pending)
    * - S3
      - Wake and leakage benches start with VDDP and the bitlines charged
      - high
-     - Both benches start from the sleep state set by initial conditions, VDDP discharged and
-       the bitlines held by the always-on precharge
-     - Sleep and wake benches, which print VDDP just before wake (0.4 mV at ss, 0.90 V)
+     - The sleep bench takes the sleep state from its operating point with SLEEPB low and no
+       preset on VDDP or the bitlines. The wake bench starts from the collapsed state by
+       initial conditions
+     - Sleep bench prints VDDP, VDDC and both bitlines at the start of its window (21.6 mV,
+       1.32 V, 0.45 and 0.36 V at ff, 85 C) and their drift over it. Wake bench prints VDDP
+       recovery, bitline precharge and HOLD release
    * - S4
      - SLEEPB timing cuts off the last write or gives the first read no wake time
      - medium
-     - SLEEPB falls only at a rising edge that starts no access and rises at a falling edge.
-       ready and the first access follow at the next rising edge
-     - Wake bench, whose first read comes at the rising edge after SLEEPB rises (10.3 ns from
-       release to data at ss, 0.90 V)
+     - SLEEPB falls only at a rising edge that starts no access. It rises as soon as the request
+       latch sees sleep_req low, ready at the next rising edge, and an access is accepted only
+       at an edge where ready was already high
+     - Icarus test of the controller (tests/test_controller.py): a write with sleep_req is
+       done before SLEEPB falls, and the first WLEN comes at least one period after SLEEPB.
+       Wake bench at 50 MHz, worst phase: first data 44.6 ns after sleep_req at ss, 0.90 V
+   * - 12
+     - The binding write row was measured on a block bench that leads the wordline on an ideal
+       VDDP. In the macro the write took 959 ps
+     - high
+     - WEN and ASTEN start on the first of WLEN and PRE through a three-stage path, 2 um write
+       stacks with 2.5 um data devices, cross-coupled bitline keepers on VDDP. The write bench
+       is the whole macro with the controller co-simulated
+     - Write bench in the macro: 272 ps at ss, 0.90 V, -40 C, 356 ps at 0.85 V, VDDC minimum
+       0.675 V, unassisted 326 ps. Row write_time_mismatch on a column bench under the real
+       access control, decoder and sleep header (30 samples): mean plus 3 sigma 353 ps
+       assisted, 382 ps unassisted. The bitline (0.44 V) and VDDC (0.85 V) at WL 50% still miss
+       the plan's levels
+   * - 13
+     - Sleep leakage misses its limit, mostly in states that need not leak
+     - high
+     - SA isolation off in sleep, header in its diode state with the assist switches off,
+       precharge off with the bitlines at their leakage level, bitline keepers on VDDP
+     - Sleep bench from the settled state at ff, 85 C, 1.32 V (row sleep_leakage) and
+       ``make sleep-split``, which splits it by block and supply and adds up to the bench
+   * - 14
+     - SAE fired 0.56 ns after the replica trip and the output path took 0.85 ns, so read
+       access was 3.07 ns on the schematic
+     - high
+     - Tapered SAE chain on VDDP with a HOLD clamp, replica precharge and detector reset from
+       DWL, Q shifter set straight from the SA
+     - Access bench prints each stage of the budget and the split at SAE in both ranges.
+       2.449 ns at ss, 1.08 V, 85 C and 2.411 ns at -40 C. Trip to SAE (0.295 ns) and SAE to
+       Q (0.617 ns) are still over their stage budgets
+   * - 15
+     - The first access after wake got only half a clock period
+     - medium
+     - Controller rule of S4
+     - ``make wake-fast`` (8 ns clock, ss, 0.90 V): 7.0 ns from HOLD release to the first
+       WLEN, clock to Q 4.85 ns, no read error
+   * - 16
+     - A single 0.90 ns output budget cannot be met by a controller whose outputs launch at
+       both edges
+     - medium
+     - Outputs constrained by launching edge, with minimum delays that bound the skew
+     - Not built yet: the flow and its slack rows stand in pending
+   * - 17
+     - Sensing rows could not flag a broken sense path
+     - medium
+     - The offset search reports a failing figure when it ends at a bound, and rows judge it
+       (sa_offset_found) and read_ok (sense_read_ok)
+     - Sense bench, 30 samples at ss, 0.90 V, -40 C: 30 of 30 reads correct, no search at a
+       bound, sigma 8.9 mV. sense_split_weak keeps only its floor, because with four low-range
+       replica stacks (242 mV nominal) the weakest split fell to 38 mV at mean minus 3 sigma
+   * - 18
+     - CI would not land on a 2-core machine
+     - high
+     - KLU for the transient benches, hazards folded into the pattern, pattern at reltol 4e-3
+     - CPU seconds of every bench and the CI wall time in the README
+   * - 19
+     - Starting the write at precharge release depended on PRE arriving no later than WLEN
+     - high
+     - The macro starts precharge release, the drivers and the assist on the first of WLEN and
+       PRE
+     - Column write bench with PRE skewed as in S2. The flow's per-output delays are not built
+       yet
+   * - 20
+     - A 300 mV cap on the split at SAE contradicts the sensing row
+     - medium
+     - Split set per range from the sensing need, stages named in the access budget
+     - Access bench stages and split (383 mV at ss, 1.08 V, 85 C, where about 140 mV would do),
+       sense_split_weak 290 mV at mean minus 3 sigma at 0.90 V
+   * - 21
+     - Waiting a whole period after SLEEPB before ready failed the 50 ns wake at 50 MHz
+     - high
+     - SLEEPB rises as soon as the request latch sees sleep_req low
+     - Wake bench at 50 MHz with sleep_req falling just after a rising edge: 44.6 ns at ss,
+       0.90 V and 42.9 ns at 1.08 V (row wake_first_read, 50 ns)
+   * - 22
+     - No CI bench woke the macro from a collapsed sleep state
+     - high
+     - Wake bench from the collapsed state by initial conditions
+     - Wake bench at ss, 0.90 V: VDDP good 3.62 ns after SLEEPB, bitlines precharged at
+       3.41 ns, HOLD released at 5.02 ns, 25 ns before the first WLEN
+   * - 23
+     - The CPU caps did not add up
+     - high
+     - 65 lines at an 8 ns clock, reltol 4e-3 for the pattern only
+     - Pattern at tt, 1.2 V: 872 CPU s (1,078 at reltol 2e-3). CPU seconds of every bench
+       in the README
