@@ -78,7 +78,7 @@ sleep-split: all $(VENV)/bin/python build/extra.toml
 wake-fast: all $(VENV)/bin/python
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml wake --corner ss --at vdd=0.9 --at period=8n --out build/signoff/wake-fast
 
-# 300-sample mismatch runs with a second seed, recorded in doc/recorded_runs.md
+# 300-sample mismatch runs with a second seed, kept in Recorded runs
 SAMPLE_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml --samples 300 --seed 2 -j $(SAMPLE_CORES)
 SAMPLE_CORES ?= 2
 
@@ -93,7 +93,7 @@ samples-sense: cells $(VENV)/bin/python
 samples-write: cells $(VENV)/bin/python
 	$(SAMPLE_RUN) --out build/samples/write write_mismatch --corner ss --at vdd=0.9
 
-# supply and capacitor crossings outside CI, recorded in doc/recorded_runs.md
+# supply and capacitor crossings outside CI, kept in Recorded runs
 # The cap corner scales the MIM capacitors and the wire estimates together, so the assist share
 # is run with the transistor corner's opposite.
 CROSS_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/crossings.toml

@@ -8,9 +8,10 @@ range each column's pull-up supply (VDDC) is pulled down during a write, so the 
 lose the fight against the write driver. A sleep mode gates the periphery off and keeps the
 data. A SystemVerilog controller on the chip's 1.2 V logic supply orders every access.
 
-This is a first cut: every block is on transistors and the macro writes and reads its pattern at
-the typical corner. The column is not drawn yet, and the model, the controller's own bench and
-flow and the datasheet are still to come (see [Open items](#open-items)).
+Every block is on transistors, and the binding rows are measured in the whole macro with the
+controller co-simulated, at every corner that they name. The column is not drawn yet, and the
+model, the controller's own bench and flow and the datasheet are still to come (see
+[Open items](#open-items)).
 
 ## Block diagram
 
@@ -34,7 +35,7 @@ flow and the datasheet are still to come (see [Open items](#open-items)).
 |---|---|---|
 | Bitcell array | bitcell | column, array |
 | Column header with assist capacitor | header | column |
-| Precharge, write driver, ASSIST receiver | prech_write | column |
+| Precharge, write driver, bitline keepers | prech_write | column |
 | Sense amplifier, output latch, Q shifter | sense_amp | column |
 | Replica column and SAE | replica | array |
 | Row decoder and wordline drivers | predecode, row_driver | decoder |
@@ -84,33 +85,41 @@ bitcell leaks 1.14 nA in either data state (`make cell-leak`, ff, 85 C, 1.32 V).
 A cycle starts at the rising clock edge. The controller's input latches are transparent while
 the clock is low, so A, D and the level enables WREN, ASSIST, RSTART and RSEL settle in the low
 phase. Only WLEN and PRE switch at the rising edge. When WLEN rises the macro closes its own
-input latches. Precharge turns off from PRE or WLEN, whichever comes first, and the selected
+input latches. Precharge turns off on whichever of PRE and WLEN comes first, and the selected
 wordline and the dummy wordline rise.
 
-In a read the replica bitline discharges through three replica stacks (two in the low range,
-RSEL high), and its inverter fires SAE. The sense amplifier resolves and the output latch, on
-the always-on supply, takes the data only while SAE is high, so Q holds through writes, idle
-cycles and sleep. In a write the drivers pull one bitline of each pair low. In the low range
-ASSIST turns each column's header into a diode and shares VDDC with a small MIM capacitor held
-at VSS while idle, so VDDC steps to about 0.75 VDD before the cell fights back.
+In a read the replica bitline discharges through the replica stacks (fewer in the low range,
+RSEL high), and its detector fires SAE through a tapered driver for the 16 sense amplifiers.
+The sense amplifier resolves and the output latch, on the always-on supply, takes the data only
+while SAE is high, so Q holds through writes, idle cycles and sleep. The replica's precharge and
+its detector reset follow the dummy wordline, so SAE ends with the access.
+
+In a write the drivers pull one bitline of each pair low, and cross-coupled keepers hold the
+other one high. The drivers start on the same first of PRE and WLEN that releases precharge,
+ahead of the decoder. In the low range ASSIST starts at that point too. It turns each column's
+header into a diode and shares VDDC with a small MIM capacitor held at VSS while idle, so VDDC
+steps down before the cell fights back.
 
 When the clock falls, WLEN drops. Precharge turns on again, and the input latches reopen, only
 after the dummy wordline is below about 10% of VDD. This keeps a new address or data word from
 reaching the array while the old wordline is still high.
 
-In sleep (SLEEPB low) the sleep header cuts VDDP. HOLD, on the always-on supply, clamps every
-wordline low, forces every header on, keeps precharge on, holds SAE low and resets the assist
-capacitors. On wake HOLD is released only after VDDP is back and the input latches have taken
-their idle values. The controller lowers SLEEPB only at a rising edge that starts no access,
-raises it at a falling edge, and accepts the first access at the next rising edge. It leaves
-reset asleep.
+In sleep (SLEEPB low) the sleep header cuts VDDP and every column sits in its lowest-leakage
+state: precharge off with the bitlines left at their leakage level, the header in its diode
+state with the assist switches off, and the SA isolation off. HOLD, on the always-on supply,
+clamps every wordline low and holds SAE, WEN and ASTEN off. On wake precharge comes back first,
+and HOLD is released only after VDDP is good and the bitlines are high. The controller lowers
+SLEEPB only at a rising edge that starts no access. It raises SLEEPB as soon as its request
+latch sees sleep_req low, raises ready at the next rising edge, and accepts an access only at a
+rising edge where ready was already high. So the macro has at least a whole period to wake. The
+controller leaves reset asleep.
 
 ## Ports of sram16x16
 
 | Port | Direction | Supply | Function |
 |---|---|---|---|
 | VDD, VDDL, VSS | supply | | macro supply, logic supply, ground |
-| A[3:0], D[15:0] | in | VDDL | row address and write data, stable from the falling edge before the access |
+| A[3:0], D[15:0] | in | VDDL | row address and write data, set up before WLEN rises and held until it has risen |
 | WLEN | in | VDDL | wordline enable, high for the access phase |
 | PRE | in | VDDL | low releases precharge for the access phase |
 | WREN | in | VDDL | write, a level for the whole cycle |
@@ -159,9 +168,19 @@ Two commands do all the set-up:
     make test       # runs the measurement scripts' tests (the command that .ci/run calls)
 
 `signoff sim signoff/bitline.toml BENCH --corner tt` runs one bench while designing.
-`make probe` and `make cell-leak` repeat the two recorded runs of the run-time and leakage
-checks. `.ci/run` builds everything, runs the tests and then `signoff run` on every
-configuration in signoff/.
+`.ci/run` builds everything, runs the tests and then `signoff run` on every configuration in
+signoff/. The recorded runs outside CI have their own targets, and their figures are kept in the
+Recorded runs document under doc/:
+
+| Target | Run |
+|---|---|
+| `make probe` | four accesses at ss, 0.90 V, for the cost of a macro run |
+| `make cell-leak` | one cell, the column periphery, one header and the read path asleep at ff |
+| `make sleep-split` | the macro's sleep current by block and supply at ff |
+| `make wake-fast` | the wake at an 8 ns clock |
+| `make write-loads` | the assisted write with the cap corner low and the wires 20% high |
+| `make crossings` | write, wake and sense at the supply crossings and the write at the opposite cap corners |
+| `make samples` | 300-sample SNM, sensing and write runs with a second seed |
 
 ## Sign-off
 

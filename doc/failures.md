@@ -151,3 +151,89 @@ lost the cell data during gmin stepping.
 An earlier sleep sequence wrote row 0 with the value that Q was preset to, so the first read
 changed no Q bit and the wake check could not time it. The write was taken out of the sleep
 bench, whose read-back now follows the first wake.
+
+## Write in the macro took 959 ps
+
+In the whole macro at ss, 0.90 V, -40 C, WEN and ASTEN waited for WLEN, so the bitline and the
+column supply only started down with the wordline, and the undriven bitline, held by nothing,
+sank through the cell's low node. WEN and ASTEN now start on the first of WLEN and PRE, the
+write stacks are 2 um with 2.5 um data devices, and cross-coupled keepers hold the undriven
+bitline. The macro write bench gives 309 ps. On the way:
+
+- A five-stage WEN path rose 0.65 ns after PREI. Three stages (PRE inverter, a NAND with WE and
+  HOLDB combined in the low phase, driver) fixed it.
+- WEN and ASTEN gates taken straight from WLENI delayed the wordline by about 100 ps through
+  Miller coupling. A 4 um WLENI input was rejected for the same reason.
+- 4 um data devices made VDDP droop 99 mV at ff when the latches reopen and every D line
+  flips. They are 2.5 um.
+- The keepers on VDD held the sleeping bitlines at 1.22 V and added 95 nA of sleep leakage.
+  Their sources are on VDDP.
+- ngspice stepped 60 to 250 ps across the cell's flip, so the crossing was interpolated and the
+  assist seemed to slow the write. The write benches force time points every 40 ps (macro) or
+  20 ps (column) through the writes.
+
+## Bitline and VDDC not yet at their levels at WL 50%
+
+The plan asks for the driven bitline below 10% of VDD and VDDC at most 0.8 VDD when the
+wordline reaches 50%. The macro write bench gives 0.55 V and 0.865 V at ss, 0.90 V, -40 C. PREI
+falls 0.37 ns after the PRE pin inside the input shifter and PCHB releases about 0.85 ns after
+it, so neither leads the decoder by the 0.3 ns that a PRE-early column run shows is needed
+(0.003 V and 0.695 V with PRE 0.3 ns early). Attempts, all at ss on the column or macro bench:
+
+| Change | Write | Bitline and VDDC at WL 50% |
+|---|---|---|
+| five-stage WEN and ASTEN | 620 ps | 0.94 and 0.90 V |
+| three-stage WEN and ASTEN | 306 ps | 0.54 and 0.864 V |
+| faster header switches (MGP 2.0/0.13, share switch at 0.13) | 314 ps | 0.58 and 0.869 V |
+| 1.5 um write stacks | 341 ps | 0.575 and 0.857 V |
+| 4 um data devices (rejected for VDDP droop) | 271 ps | 0.43 and 0.857 V |
+| 4 um WLENI devices (rejected, wordline 36 to 115 ps later) | | 0.40 and 0.76 V |
+
+The write rows are met. The levels stay open in the pending list.
+
+## Read path: stage budgets and the split at SAE
+
+The review measured 0.56 ns from the replica trip to SAE and 0.85 ns from SAE to Q. A tapered
+14 um SAE driver on VDDP brought the first to 0.295 ns. More width gained under 20 ps, because
+the 16 sense amplifiers load SAE. SAE to Q went from 0.85 to 0.50 ns and was then given back to
+0.62 ns, first so that the operating point converges at 0.90 V, -40 C, then for VDDL sleep
+leakage (a faster shifter raised the macro to 540 nA). Read access is 2.47 ns at ss, 1.08 V,
+85 C, inside the plan's 2.70 ns, but both stages are over their budgets and the split at SAE is
+383 mV at 1.08 V where about 140 mV would do. With six replica stacks in the fast range the
+0.29 ns chain still adds about 300 mV after the trip.
+
+## Read path operating points and stale data
+
+- The access operating point failed at ss, 1.08 V, -40 C once the SA isolation was off under
+  HOLD, because each SA latch floated as a cross-coupled pair. Two small PMOS hold the latch at
+  VDDP while HOLD is high.
+- At 0.90 V, -40 C gmin and source stepping failed on floating midpoints in the stacked Q
+  pull-down and the SAE NAND, and on a VDDL shifter with two DC states. A single pull-down,
+  HOLD on the detector output and a static NMOS strong against the shifter PMOS fixed them.
+- Every bit read wrong at 0.90 V, -40 C in the macro. SAE stayed high into the next cycle's
+  short precharge window, and the SA reconnected and pulled BLB to 0.66 V. The replica
+  precharge and the detector reset now follow DWL, so SAE ends with the access.
+- With four low-range replica stacks the sense run failed its rows (offset sigma 17.1 mV, the
+  weakest split 38 mV at mean minus 3 sigma). Two low-range stacks and a 1.6/0.2 input pair
+  met them.
+
+## Sleep leakage above the plan's 430 nA
+
+After the review the macro leaked 666 nA. Attempts at ff, 85 C, 1.32 V (sleep bench):
+
+| Change | Sleep leakage |
+|---|---|
+| precharge off in sleep with its own PCHB foot | 516 nA |
+| header in its diode state asleep, keepers on VDD | 611 nA |
+| keepers moved to VDDP | 465 nA |
+| SA isolation off in sleep, trimmed shifter (merged macro) | 464 nA |
+
+The row's 500 nA is met. The plan's 430 nA is not, and stays in the pending list.
+
+## Pattern run over the plan's CPU aim
+
+The pattern took 1,078 CPU s at tt after the hazards were folded into 65 lines at an 8 ns
+clock, against the plan's 600 s aim and 800 s cap. Solver settings (trtol, itl4, bypass, xmu,
+the step ceiling, a smooth clock) left the time points unchanged. reltol 4e-3 in the pattern
+bench alone cut it to 872 s with every figure unchanged. The cost of an iteration is set by the
+device count (about 3,350 PSP devices at about 6 us each).

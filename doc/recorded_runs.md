@@ -74,3 +74,53 @@ temperature ends, 0.90 V (3,000 runs).
 
 The row read_snm is met at every corner (worst 93.2 mV at ff, 85 C, against 60), and so is
 the plan's 90 mV. The 30-sample CI run with seed 1 gave 86.8 mV at the same corner.
+
+## Wake at the shortest clock
+
+`make wake-fast`: the wake bench at an 8 ns clock, ss, 0.90 V, -40 C, from the collapsed state
+with sleep_req falling just after a rising edge. Figures are times after SLEEPB rises.
+
+| Clock | First data after sleep_req | VDDP good | Bitlines precharged | HOLD release | HOLD to first WLEN | Clock to Q |
+|---|---|---|---|---|---|---|
+| 20 ns (CI bench) | 44.63 ns | 3.62 ns | 3.41 ns | 5.02 ns | 25.0 ns | |
+| 8 ns | 20.75 ns | 3.63 ns | 3.41 ns | 4.99 ns | 7.02 ns | 4.85 ns |
+
+Both read every bit right and lost no cell. These runs were made on the sleep branch before the
+write and read paths were merged. At ff, 1.32 V the detector released HOLD 1.42 ns after SLEEPB
+with VDDP at 1.198 V.
+
+## Write under skew and load corners
+
+Column write bench (one column under the real access control, decoder and sleep header), tt,
+0.90 V, PRE moved against WLEN at the macro pins:
+
+| PRE against WLEN | Write time | Bitline and VDDC at WL 50% |
+|---|---|---|
+| together | 271 ps | |
+| 0.3 ns late | 396 ps | 0.86 V bitline |
+| 0.6 ns late | 378 ps | |
+| 0.3 ns early | 196 ps | 0.003 and 0.695 V |
+
+`make write-loads`: the macro write bench at ss, -40 C with the cap corner at its low end (MIM
+and wires at 0.9) and the wire estimates 20% high, made before the keepers moved to VDDP:
+286 ps at 0.90 V and 372 ps at 0.85 V, VDDC minimum 0.696 and 0.658 V, unassisted 336 and
+453 ps. The keeper move added about 11 ps at ss in the nominal run.
+
+## Leakage of the column blocks asleep
+
+`make cell-leak` at ff, 85 C, 1.32 V, settled, one column of 16 cells:
+
+| Part | First cut | Now |
+|---|---|---|
+| header's own devices | 4.13 nA | 2.37 nA |
+| cells under the header | 13.27 nA (VDDC 1.32 V) | 11.35 nA (VDDC 1.218 V) |
+| SA isolation | 1.44 nA | 0 |
+| sense amplifier from VDD | 1.24 nA | 1.40 nA |
+| sense amplifier from VDDL | 2.31 to 2.48 nA | 3.02 to 3.10 nA |
+| replica column (one a macro) | 10.0 nA | 3.57 nA |
+
+`make sleep-split` splits the macro's sleep current by block from one run whose parts add up to
+the sleep bench. On the sleep branch with the write path merged in, it gave cells 154 nA,
+prech_write 195 nA (keepers still on VDD), sense amplifiers 70, input shifters 63, column
+headers 38, decoder 19, sleep header 10, input latches 9, access control 9 and replica 3 nA.
+The merged macro leaks 463.8 nA in the sleep bench (VDD 382.1, VDDL 81.8).
