@@ -97,7 +97,6 @@ samples-write: cells $(VENV)/bin/python
 # The cap corner scales the MIM capacitors and the wire estimates together, so the assist share
 # is run with the transistor corner's opposite.
 CROSS_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/crossings.toml
-CROSS_SUPPLIES = ss_vddl_high ff_vddl_low fs_vdd_high sf_vdd_high
 CROSS_BENCHES = write wake sense
 CROSS_JOBS ?= 2
 
@@ -113,9 +112,12 @@ build/crossings.toml: signoff/bitline.toml
 
 crossings: all $(VENV)/bin/python build/crossings.toml
 	@mkdir -p build/crossings
-	( for corner in $(CROSS_SUPPLIES); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done; \
-	  echo "write ss_cap_low"; echo "write ff_cap_high" ) | \
-	xargs -P $(CROSS_JOBS) -L 1 sh -c '$(CROSS_RUN) $$0 --corner $$1 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	( for bench in $(CROSS_BENCHES); do \
+	    echo "$$bench ss_vddl_high 0.9"; echo "$$bench ff_vddl_low 0.9"; \
+	    echo "$$bench fs_vdd_high 1.32"; echo "$$bench sf_vdd_high 1.32"; done; \
+	  echo "write ss_cap_low 0.9"; echo "write ff_cap_high 0.9" ) | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c '$(CROSS_RUN) $$0 --corner $$1 --at vdd=$$2 --samples 0 -j 1 \
+	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
 	  echo "$$0 $$1: $$(tail -n 1 build/crossings/$$0-$$1.log)"'
 
 clean:

@@ -14,7 +14,9 @@
 
 * awake, checkerboard in the cells
 .ic v(xdut.vddp)={vdd}
-.include $ROOT/benches/cells_checker_awake.inc
+* Low nodes only: here the operating point converges in gmin stepping (159 CPU s at tt against
+* 461 s with both nodes preset, which falls through to source stepping).
+.include $ROOT/benches/cells_checker.inc
 
 .control
 tran 0.5n $&window_end 0 100p

@@ -45,40 +45,51 @@ model, the controller's own bench and flow and the datasheet are still to come (
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-of this cut (verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads (nothing is extracted yet), at
-the worst corner and setting that the row names. Limits are the specification's. The rows below
-the line are the project's own.
+(verdict SIGNOFF OPEN, 1,872 s of wall time on eight cores), on the schematic netlists with
+estimated wire loads (nothing is extracted yet), at the worst corner and setting that the row
+names. Limits are the specification's. The rows below the line are the project's own.
 
 | Row | Limit | Result | Worst run (bench, corner, netlist) | Status |
 |---|---|---|---|---|
 | pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C, schematic | met |
 | pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
 | half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
-| read_access | 3.2 ns, extracted | 3.07 ns | access, ss 1.08 V 85 C, schematic | met on schematic, extraction pending |
-| read_access_stretch | 2.5 ns | 3.07 ns | access, ss 1.08 V 85 C, schematic | stretch, missed |
-| write_time | 600 ps, extracted | 187 ps | write, ss 0.90 V -40 C, schematic | met on schematic, extraction pending |
-| write_085_stretch | write succeeds | succeeds (280 ps) | write, ss 0.85 V -40 C, schematic | stretch, met |
+| read_access | 3.2 ns, extracted | 2.474 ns | access, ss 1.08 V 85 C, schematic | met on schematic, extraction pending |
+| read_access_stretch | 2.5 ns | 2.474 ns | access, ss 1.08 V 85 C, schematic | stretch, met on schematic |
+| write_time | 600 ps, extracted | 308.5 ps | write (whole macro), ss 0.90 V -40 C, schematic | met on schematic, extraction pending |
+| write_085_stretch | write succeeds | succeeds (378.9 ps) | write (whole macro), ss 0.85 V -40 C, schematic | stretch, met |
 | read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C, schematic | met |
-| sleep_leakage | 500 nA | 666 nA (VDD 595, VDDL 71) | sleep, ff 1.32 V 85 C, schematic | missed, pending |
+| sleep_leakage | 500 nA | 463.8 nA (VDD 382.0, VDDL 81.8) | sleep, ff 1.32 V 85 C, schematic | met |
 | sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C, schematic | met |
-| supply_current | 130 uA | 90.0 uA (VDD 86.1, VDDL 3.9) | supply, tt 1.2 V 27 C, schematic | met |
-| wake_first_read | 50 ns | 10.3 ns | wake, ss 0.90 V -40 C, schematic | met |
+| supply_current | 130 uA | 113.4 uA (VDD 105.5, VDDL 7.8) | supply, tt 1.2 V 27 C, schematic | met |
+| wake_first_read | 50 ns | 43.9 ns from sleep_req | wake, ss 0.90 V -40 C, schematic | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
 | model_write_agreement | 15% | | model not built | pending |
 | logic_bench, logic_reset | 0 | | controller bench not built | pending |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | flow not built | pending |
-| sense_split_weak | 90 mV | 542 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C, schematic | met |
-| sa_offset | 15 mV sigma | 14.1 mV | sense, ss 0.90 V -40 C, schematic | met |
-| write_vddc_floor | 0.5 V | 0.675 V | write, ss 0.90 V -40 C, schematic | met |
+| sense_split_weak | 90 mV | 266.5 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C, schematic | met |
+| sa_offset | 15 mV sigma | 7.5 mV | sense, ss 0.90 V -40 C, schematic | met |
+| sense_read_ok | every read right | 30 of 30 samples | sense, ss 0.90 V -40 C, schematic | met |
+| sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C, schematic | met |
+| write_vddc_floor | 0.5 V | 0.675 V | write (whole macro), ss 0.90 V -40 C, schematic | met |
+| write_time_mismatch | 600 ps | 388.2 ps (mean + 3 sigma, 30 samples) | write_mismatch (column under real neighbours), ss 0.90 V -40 C, schematic | met |
 | q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
-| wake_cells_lost | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
+| wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C, schematic | met |
+| wake_early_move | 10% of VDD | 4.7% | wake from the collapsed state, ss 0.90 V -40 C, schematic | met |
 
-Other figures printed by the same run: the controller's clock to WLEN at the macro pin is
-0.95 ns (access, ss), the bitline split at SAE is 880 mV (access, ss, -40 C), the unselected
-wordline peak is at most 7.7 mV (pattern, ff, 1.08 V), VDDP droops to 0.81 V in the low range
-(pattern, ff, 0.90 V), VDDC is 0.79 V at the wordline's 50% point in an assisted write (write,
-ss, 0.90 V, the plan allows 0.72 V), and VDDP recovers in 3.6 ns from 0 V (wake, ss, 0.90 V). One
-bitcell leaks 1.14 nA in either data state (`make cell-leak`, ff, 85 C, 1.32 V).
+Other figures printed by the same run:
+
+| Figure | Value | Run |
+|---|---|---|
+| clock to WLEN at the macro pin | 0.900 ns | access, ss 1.08 V 85 C |
+| read stages against the plan (input, decoder and WL, WL to trip, trip to SAE, SAE to Q) | 0.218, 0.323, 0.131, 0.296, 0.621 ns against 0.20, 0.30, 0.20, 0.20, 0.45 | access, ss 1.08 V 85 C |
+| bitline split at SAE | 356 mV (364 mV at -40 C) | access, ss 1.08 V |
+| unassisted write | 353.4 ps | write, ss 0.90 V -40 C |
+| driven bitline and VDDC at WL 50% | 0.55 V and 0.865 V, against the plan's 0.09 and 0.72 V | write, ss 0.90 V -40 C |
+| VDDP droop in a write | 103.4 mV, over the plan's 100 mV | write, ff 0.90 V |
+| unselected wordline peak | 6.7 mV at most | pattern, ff 1.08 V |
+| VDDP minimum in the pattern | 0.825 V | pattern, ff 0.90 V |
+| VDDP good, bitlines precharged, HOLD released after SLEEPB | 3.87, 3.35, 5.75 ns, then 24.3 ns to the first WLEN | wake, ss 0.90 V -40 C |
 
 ## Operation
 
@@ -133,26 +144,26 @@ sleep_req, and gives ready and the macro inputs above.
 
 ## Run time
 
-CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the last CI
-run (eight runs at once on eight cores). All runs use reltol=2e-3 with trapezoidal integration,
-and the macro benches a 250 ps step ceiling.
+CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the last CI run
+(eight runs at once on eight cores, which costs each run about a third more than on a quiet
+machine). Transient benches use KLU at reltol 2e-3, the pattern bench reltol 4e-3.
 
-| Bench | Runs in CI | CPU time of the longest run | Plan's budget |
-|---|---|---|---|
-| pattern (77 cycles at 10 ns) | 11 | 1,357 s | 900 s |
-| access (7 cycles) | 2 | 204 s | 300 s |
-| supply (11 cycles at 20 ns) | 1 | 321 s | 300 s |
-| sleep (19 cycles at 8 ns) | 1 | 685 s | 300 s |
-| wake (4 cycles) | 2 | 372 s | 300 s |
-| sense (column and replica, 30 samples) | 30 | 35 s | |
-| write (one column) | 6 | 3 s | |
-| snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | |
+| Bench | Runs in CI | CPU time of the longest run | CPU time in all | Plan's cap |
+|---|---|---|---|---|
+| pattern (65 lines at 8 ns) | 11 | 1,179 s (ff 1.08 V) | 10,551 s | 800 s (aim 600) |
+| access (6 lines) | 2 | 181 s | 349 s | 180 s |
+| supply (5 lines at 20 ns) | 1 | 461 s | 461 s | 180 s |
+| sleep (leakage, one wake and 16 reads) | 1 | 344 s | 344 s | 300 s |
+| wake (4 lines at 20 ns) | 2 | 109 s | 198 s | 180 s |
+| write (whole macro, 4 lines) | 6 | 207 s | 798 s | 180 s |
+| write_mismatch (one column, 30 samples) | 30 | 11 s | 265 s | |
+| sense (column and replica, 30 samples) | 30 | 51 s | 1,229 s | |
+| snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
 
-The run-time probe of the plan (`make probe`, four accesses after the wake cycle, ss, 0.90 V)
-took 174 s: 3,793 Newton iterations, 3,539 of them in the transient (about 590 a 10 ns cycle at
-27 ms each) and about 70 s for the operating point. The pattern run is over its 15-minute budget
-by about 50%, and the sleep, wake and supply runs are over their 5 minutes. The whole CI run took
-2,601 s of wall time (43 minutes) on eight cores, against the 30 minutes that CI aims at.
+The whole CI run took 14,200 CPU s (237 minutes) and 1,872 s of wall time. Both are over the
+plan's 180 CPU minutes and 30 minutes of wall time, and the pattern, supply, sleep and write
+runs are over their caps. The same pattern run took 872 s at tt on a quieter machine. Recorded
+runs has the cost of a macro run and the settings that were tried.
 
 ## Using it
 

@@ -124,3 +124,25 @@ the sleep bench. On the sleep branch with the write path merged in, it gave cell
 prech_write 195 nA (keepers still on VDD), sense amplifiers 70, input shifters 63, column
 headers 38, decoder 19, sleep header 10, input latches 9, access control 9 and replica 3 nA.
 The merged macro leaks 463.8 nA in the sleep bench (VDD 382.1, VDDL 81.8).
+
+## Supply and capacitor crossings
+
+`make crossings`: the write, wake and sense benches, one nominal run each, at the supply
+crossings, and the write at the cap corner opposite to its transistor corner. The cap corner
+scales the MIM capacitors and the wire estimates together (0.9 or 1.1). Made on main after the
+three blocks were merged.
+
+| Corner | VDD | VDDL | Write (unassisted) | VDDC min | VDDP droop | Wake first read | HOLD after SLEEPB | Sense split of the weak cell |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 0.90 V | 1.32 V | 264 ps (327) | 0.673 V | 79 mV | 43.5 ns | 5.38 ns | 456 mV |
+| ff, 85 C | 0.90 V | 1.08 V | 179 ps (186) | 0.678 V | 100 mV | 42.3 ns | 3.01 ns | 428 mV |
+| fs, 85 C | 1.32 V | 1.08 V | 113 ps, fast range | 1.302 V | 172 mV | 41.7 ns | 2.03 ns | 464 mV |
+| sf, -40 C | 1.32 V | 1.08 V | 117 ps, fast range | 1.298 V | 160 mV | 41.6 ns | 1.89 ns | 384 mV |
+| ss, -40 C, cap 0.9 | 0.90 V | 1.08 V | 327 ps (359) | 0.690 V | 78 mV | | | |
+| ff, 85 C, cap 1.1 | 0.90 V | 1.32 V | 157 ps (177) | 0.666 V | 98 mV | | | |
+
+Every write succeeded and read back, every wake read every bit right with no cell lost and no
+wordline or header gate moving more than 3.3% of VDD before HOLD released, and every sense run
+read right with its offset search inside its bounds. Two figures miss the plan: VDDP droops 160
+to 172 mV in the write at VDD 1.32 V (the plan allows 100 mV), and at fs HOLD released 2.03 ns
+after SLEEPB, just before VDDP reached 90% of VDD (2.06 ns). Both stand in the pending list.
