@@ -99,7 +99,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
        until HOLD falls, so the bitlines are high first
      - Wake bench from the collapsed state (VDDP, bitlines, SA nodes and assist capacitors at
        0 V): rows wake_cells_lost (0 cells) and wake_early_move (largest swing of a wordline,
-       header gate or assist switch gate before HOLD releases, 4.1% of VDD at ss, 0.90 V).
+       header gate or assist switch gate before HOLD releases, 4.7% of VDD at ss, 0.90 V).
        WEN and ASTEN still rise to 0.22 to 0.40 V while VDDP ramps, which moves no cell
    * - S2
      - Unbounded skew between controller outputs loses a write or fires SAE early
@@ -127,7 +127,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
        at an edge where ready was already high
      - Icarus test of the controller (tests/test_controller.py): a write with sleep_req is
        done before SLEEPB falls, and the first WLEN comes at least one period after SLEEPB.
-       Wake bench at 50 MHz, worst phase: first data 44.6 ns after sleep_req at ss, 0.90 V
+       Wake bench at 50 MHz, worst phase: first data 43.9 ns after sleep_req at ss, 0.90 V
    * - 12
      - The binding write row was measured on a block bench that leads the wordline on an ideal
        VDDP. In the macro the write took 959 ps
@@ -135,18 +135,18 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - WEN and ASTEN start on the first of WLEN and PRE through a three-stage path, 2 um write
        stacks with 2.5 um data devices, cross-coupled bitline keepers on VDDP. The write bench
        is the whole macro with the controller co-simulated
-     - Write bench in the macro: 272 ps at ss, 0.90 V, -40 C, 356 ps at 0.85 V, VDDC minimum
-       0.675 V, unassisted 326 ps. Row write_time_mismatch on a column bench under the real
-       access control, decoder and sleep header (30 samples): mean plus 3 sigma 353 ps
-       assisted, 382 ps unassisted. The bitline (0.44 V) and VDDC (0.85 V) at WL 50% still miss
-       the plan's levels
+     - Write bench in the macro: 308.5 ps at ss, 0.90 V, -40 C, 378.9 ps at 0.85 V, VDDC
+       minimum 0.675 V, unassisted 353.4 ps. Row write_time_mismatch on a column bench under the
+       real access control, decoder and sleep header (30 samples): mean plus 3 sigma 388 ps.
+       The bitline (0.55 V) and VDDC (0.865 V) at WL 50% still miss the plan's levels
    * - 13
      - Sleep leakage misses its limit, mostly in states that need not leak
      - high
      - SA isolation off in sleep, header in its diode state with the assist switches off,
        precharge off with the bitlines at their leakage level, bitline keepers on VDDP
-     - Sleep bench from the settled state at ff, 85 C, 1.32 V (row sleep_leakage) and
-       ``make sleep-split``, which splits it by block and supply and adds up to the bench
+     - Sleep bench from the settled state at ff, 85 C, 1.32 V (row sleep_leakage): 463.8 nA,
+       VDD 382.0 and VDDL 81.8, over the plan's 430 nA. ``make sleep-split`` splits it by block
+       and supply and adds up to the bench
    * - 14
      - SAE fired 0.56 ns after the replica trip and the output path took 0.85 ns, so read
        access was 3.07 ns on the schematic
@@ -154,8 +154,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Tapered SAE chain on VDDP with a HOLD clamp, replica precharge and detector reset from
        DWL, Q shifter set straight from the SA
      - Access bench prints each stage of the budget and the split at SAE in both ranges.
-       2.449 ns at ss, 1.08 V, 85 C and 2.411 ns at -40 C. Trip to SAE (0.295 ns) and SAE to
-       Q (0.617 ns) are still over their stage budgets
+       2.474 ns at ss, 1.08 V, 85 C and 2.433 ns at -40 C. Trip to SAE (0.296 ns) and SAE to
+       Q (0.621 ns) are still over their stage budgets
    * - 15
      - The first access after wake got only half a clock period
      - medium
@@ -174,7 +174,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The offset search reports a failing figure when it ends at a bound, and rows judge it
        (sa_offset_found) and read_ok (sense_read_ok)
      - Sense bench, 30 samples at ss, 0.90 V, -40 C: 30 of 30 reads correct, no search at a
-       bound, sigma 8.9 mV. sense_split_weak keeps only its floor, because with four low-range
+       bound, sigma 7.5 mV. sense_split_weak keeps only its floor, because with four low-range
        replica stacks (242 mV nominal) the weakest split fell to 38 mV at mean minus 3 sigma
    * - 18
      - CI would not land on a 2-core machine
@@ -192,23 +192,25 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - A 300 mV cap on the split at SAE contradicts the sensing row
      - medium
      - Split set per range from the sensing need, stages named in the access budget
-     - Access bench stages and split (383 mV at ss, 1.08 V, 85 C, where about 140 mV would do),
-       sense_split_weak 290 mV at mean minus 3 sigma at 0.90 V
+     - Access bench stages and split (356 mV at ss, 1.08 V, 85 C, where about 140 mV would do),
+       sense_split_weak 266 mV at mean minus 3 sigma at 0.90 V
    * - 21
      - Waiting a whole period after SLEEPB before ready failed the 50 ns wake at 50 MHz
      - high
      - SLEEPB rises as soon as the request latch sees sleep_req low
-     - Wake bench at 50 MHz with sleep_req falling just after a rising edge: 44.6 ns at ss,
-       0.90 V and 42.9 ns at 1.08 V (row wake_first_read, 50 ns)
+     - Wake bench at 50 MHz with sleep_req falling just after a rising edge: 43.9 ns at ss,
+       0.90 V and 42.3 ns at 1.08 V (row wake_first_read, 50 ns)
    * - 22
      - No CI bench woke the macro from a collapsed sleep state
      - high
      - Wake bench from the collapsed state by initial conditions
-     - Wake bench at ss, 0.90 V: VDDP good 3.62 ns after SLEEPB, bitlines precharged at
-       3.41 ns, HOLD released at 5.02 ns, 25 ns before the first WLEN
+     - Wake bench at ss, 0.90 V: VDDP good 3.87 ns after SLEEPB, bitlines precharged at
+       3.35 ns, HOLD released at 5.75 ns, 24.3 ns before the first WLEN
    * - 23
      - The CPU caps did not add up
      - high
      - 65 lines at an 8 ns clock, reltol 4e-3 for the pattern only
-     - Pattern at tt, 1.2 V: 872 CPU s (1,078 at reltol 2e-3). CPU seconds of every bench
-       in the README
+     - Pattern at tt, 1.2 V: 872 CPU s on a quiet machine (1,078 at reltol 2e-3), 860 to
+       1,179 s in the CI run, over the 800 s cap. The CI run took 237 CPU minutes and 1,872 s of
+       wall time, over the plan's 180 and 30 minutes (pending). CPU seconds of every bench in
+       the README
