@@ -75,6 +75,22 @@ temperature ends, 0.90 V (3,000 runs).
 The row read_snm is met at every corner (worst 93.2 mV at ff, 85 C, against 60), and so is
 the plan's 90 mV. The 30-sample CI run with seed 1 gave 86.8 mV at the same corner.
 
+`make samples-sense` and `make samples-write`: the sense bench and the column write bench under
+the real access control, decoder and sleep header, 300 samples with seed 2 at ss, 0.90 V,
+-40 C, on main after the three blocks were merged.
+
+| Figure | Mean | Sigma | Judged | Range of the samples | 30-sample CI run |
+|---|---|---|---|---|---|
+| weakest split at SAE | 361.1 mV | 33.4 | 261.0 mV (mean - 3 sigma, at least 90) | 287.7 to 476.8 mV | 266.5 mV |
+| SA offset | | 9.07 mV | 9.07 mV (sigma, at most 15) | -24.3 to 32.7 mV | 7.5 mV |
+| assisted write | 297.5 ps | 34.6 | 401.4 ps (mean + 3 sigma, at most 600) | 206.9 to 406.6 ps | 388.2 ps |
+| unassisted write | | 38.7 | | 233.8 to 482.8 ps | |
+
+Every one of the 300 sense samples read its 16 bits right with no offset search at a bound, and
+every write sample wrote with and without the assist. The lowest VDDC in an assisted write was
+0.664 V. With 300 samples the sigma of the offset came out higher than with 30 (9.1 against
+7.5 mV), still inside its row.
+
 ## Wake at the shortest clock
 
 `make wake-fast`: the wake bench at an 8 ns clock, ss, 0.90 V, -40 C, from the collapsed state
