@@ -211,6 +211,6 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - 65 lines at an 8 ns clock, reltol 4e-3 for the pattern only
      - Pattern at tt, 1.2 V: 872 CPU s on a quiet machine (1,078 at reltol 2e-3), 860 to
-       1,179 s in the CI run, over the 800 s cap. The CI run took 237 CPU minutes and 1,872 s of
+       1,304 s in the CI run, over the 800 s cap. The CI run took 252 CPU minutes and 1,995 s of
        wall time, over the plan's 180 and 30 minutes (pending). CPU seconds of every bench in
        the README

@@ -45,7 +45,7 @@ model, the controller's own bench and flow and the datasheet are still to come (
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-(verdict SIGNOFF OPEN, 1,872 s of wall time on eight cores), on the schematic netlists with
+(verdict SIGNOFF OPEN, 1,995 s of wall time on eight cores), on the schematic netlists with
 estimated wire loads (nothing is extracted yet), at the worst corner and setting that the row
 names. Limits are the specification's. The rows below the line are the project's own.
 
@@ -61,7 +61,7 @@ names. Limits are the specification's. The rows below the line are the project's
 | read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C, schematic | met |
 | sleep_leakage | 500 nA | 463.8 nA (VDD 382.0, VDDL 81.8) | sleep, ff 1.32 V 85 C, schematic | met |
 | sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C, schematic | met |
-| supply_current | 130 uA | 113.4 uA (VDD 105.5, VDDL 7.8) | supply, tt 1.2 V 27 C, schematic | met |
+| supply_current | 130 uA | 113.3 uA (VDD 105.5, VDDL 7.8) | supply, tt 1.2 V 27 C, schematic | met |
 | wake_first_read | 50 ns | 43.9 ns from sleep_req | wake, ss 0.90 V -40 C, schematic | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
 | model_write_agreement | 15% | | model not built | pending |
@@ -150,19 +150,20 @@ machine). Transient benches use KLU at reltol 2e-3, the pattern bench reltol 4e-
 
 | Bench | Runs in CI | CPU time of the longest run | CPU time in all | Plan's cap |
 |---|---|---|---|---|
-| pattern (65 lines at 8 ns) | 11 | 1,179 s (ff 1.08 V) | 10,551 s | 800 s (aim 600) |
-| access (6 lines) | 2 | 181 s | 349 s | 180 s |
-| supply (5 lines at 20 ns) | 1 | 461 s | 461 s | 180 s |
-| sleep (leakage, one wake and 16 reads) | 1 | 344 s | 344 s | 300 s |
-| wake (4 lines at 20 ns) | 2 | 109 s | 198 s | 180 s |
-| write (whole macro, 4 lines) | 6 | 207 s | 798 s | 180 s |
-| write_mismatch (one column, 30 samples) | 30 | 11 s | 265 s | |
-| sense (column and replica, 30 samples) | 30 | 51 s | 1,229 s | |
+| pattern (65 lines at 8 ns) | 11 | 1,304 s (tt 1.08 V) | 11,433 s | 800 s (aim 600) |
+| access (6 lines) | 2 | 226 s | 419 s | 180 s |
+| supply (5 lines at 20 ns) | 1 | 172 s | 172 s | 180 s |
+| sleep (leakage, one wake and 16 reads) | 1 | 369 s | 369 s | 300 s |
+| wake (4 lines at 20 ns) | 2 | 132 s | 242 s | 180 s |
+| write (whole macro, 4 lines) | 6 | 238 s | 899 s | 180 s |
+| write_mismatch (one column, 30 samples) | 30 | 12 s | 279 s | |
+| sense (column and replica, 30 samples) | 30 | 54 s | 1,284 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
 
-The whole CI run took 14,200 CPU s (237 minutes) and 1,872 s of wall time. Both are over the
-plan's 180 CPU minutes and 30 minutes of wall time, and the pattern, supply, sleep and write
-runs are over their caps. The same pattern run took 872 s at tt on a quieter machine. Recorded
+The whole CI run took 15,100 CPU s (252 minutes) and 1,995 s of wall time. Both are over the
+plan's 180 CPU minutes and 30 minutes of wall time, and the pattern, access, sleep and write
+runs are over their caps. The supply bench presets only the low cell nodes, which let its
+operating point converge in gmin stepping and took it from 461 to 172 s. The same pattern run took 872 s at tt on a quieter machine. Recorded
 runs has the cost of a macro run and the settings that were tried.
 
 ## Using it

@@ -237,6 +237,6 @@ clock, against the plan's 600 s aim and 800 s cap. Solver settings (trtol, itl4,
 the step ceiling, a smooth clock) left the time points unchanged. reltol 4e-3 in the pattern
 bench alone cut it to 872 s with every figure unchanged. The cost of an iteration is set by the
 device count (about 3,350 PSP devices at about 6 us each). In the CI run, with eight runs at
-once, the eleven pattern runs took 860 to 1,179 CPU s, so the cap is still missed, and the whole
-CI took 237 CPU minutes and 31 minutes of wall time against 180 and 30. This stays in the
+once, the eleven pattern runs took 885 to 1,304 CPU s, so the cap is still missed, and the whole
+CI took 252 CPU minutes and 33 minutes of wall time against 180 and 30. This stays in the
 pending list.
