@@ -100,7 +100,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Wake bench from the collapsed state (VDDP, bitlines, SA nodes and assist capacitors at
        0 V): rows wake_cells_lost (0 cells) and wake_early_move (largest swing of a wordline,
        header gate or assist switch gate before HOLD releases, 4.7% of VDD at ss, 0.90 V).
-       WEN and ASTEN still rise to 0.22 to 0.40 V while VDDP ramps, which moves no cell
+       WEN and ASTEN rose to 0.22 to 0.40 V while VDDP ramped, in runs made before the write
+       path was merged, and moved no cell. They have not been measured on the merged macro
    * - S2
      - Unbounded skew between controller outputs loses a write or fires SAE early
      - high
