@@ -163,8 +163,9 @@ machine). Transient benches use KLU at reltol 2e-3, the pattern bench reltol 4e-
 The whole CI run took 15,100 CPU s (252 minutes) and 1,995 s of wall time. Both are over the
 plan's 180 CPU minutes and 30 minutes of wall time, and the pattern, access, sleep and write
 runs are over their caps. The supply bench presets only the low cell nodes, which let its
-operating point converge in gmin stepping and took it from 461 to 172 s. The same pattern run took 872 s at tt on a quieter machine. Recorded
-runs has the cost of a macro run and the settings that were tried.
+operating point converge in gmin stepping and took it from 461 to 172 s. The tt pattern run
+took 872 s on a quieter machine. The Recorded runs document has the cost of a macro run and the
+settings that were tried.
 
 ## Using it
 
