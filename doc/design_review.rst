@@ -100,8 +100,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Wake bench from the collapsed state (VDDP, bitlines, SA nodes and assist capacitors at
        0 V): rows wake_cells_lost (0 cells) and wake_early_move (largest swing of a wordline,
        header gate or assist switch gate before HOLD releases, 4.7% of VDD at ss, 0.90 V).
-       WEN and ASTEN rose to 0.22 to 0.40 V while VDDP ramped, in runs made before the write
-       path was merged, and moved no cell. They have not been measured on the merged macro
+       WEN and ASTEN still rise while VDDP ramps, to 376 and 201 mV at 0.90 V and 471 and
+       224 mV at 1.08 V (wake bench, ss, -40 C), and move no cell. This stays open
    * - S2
      - Unbounded skew between controller outputs loses a write or fires SAE early
      - high
