@@ -74,7 +74,10 @@ let bitline_wl50 = 0
 let vddc_wl50 = 0
 let vddc_min = vsupply
 let ok = 1
+* A failed meas leaves tcross at its last value, so it is reset to 1 s first: a cell that never
+* crosses then reads as a write of 1e12 ps instead of the previous column's time.
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tcross = 1
   meas tran tcross when v(xdut.xarray.xcol{$col}.xcell5.q)=v(xdut.xarray.xcol{$col}.xcell5.qb) cross=1 td=$&twl
   let delay = (tcross - twl)*1e12
   if delay > write_ps
@@ -152,6 +155,7 @@ meas tran assist_plain max v(ASSIST) from=$&read_edge to=$&tfinal
 let plain_ps = 0
 let plain_ok = 1
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tcross = 1
   meas tran tcross when v(xdut.xarray.xcol{$col}.xcell10.q)=v(xdut.xarray.xcol{$col}.xcell10.qb) cross=1 td=$&twl_plain
   let delay = (tcross - twl_plain)*1e12
   if delay > plain_ps
