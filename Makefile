@@ -4,9 +4,9 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write crossings clean
+.PHONY: all cells rtl layout probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write crossings clean
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(NETLISTS)
 
@@ -16,6 +16,20 @@ build/cells/%.spice: cells/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells --netlist_filename $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# the drawn column and the schematic that LVS holds it to
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COLUMN_LEAVES := bitcell header prech_write sense_amp
+
+layout: build/layout/column.gds build/cells/column.spice
+
+build/layout/column.gds: layout/column.tcl layout/periphery.tcl layout/bitcell.tcl spice/column.sp $(COLUMN_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/column.log 2>&1 || { cat build/layout/column.log; exit 1; }
+	@grep -q '^drc: 0 rules broken' build/layout/column.log || { grep -A40 '^drc:' build/layout/column.log; echo "Magic DRC errors in the column"; exit 1; }
+
+build/cells/column.spice: spice/column.sp $(COLUMN_LEAVES:%=build/cells/%.spice)
+	cat $(COLUMN_LEAVES:%=build/cells/%.spice) spice/column.sp > $@
 
 rtl: build/rtl/player.vvp
 
