@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl probes test pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write crossings clean
+.PHONY: all cells rtl probes test layout-rules pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write crossings clean
 
 all: cells rtl
 
@@ -32,10 +32,14 @@ probes: scripts/gen_cell_probes.py
 VENV := build/venv
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest klayout
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
+
+# LU.b and wide-metal spacing on the drawn column, beside the kit's DRC
+layout-rules: $(VENV)/bin/python
+	$(VENV)/bin/python scripts/layout_rules.py build/layout/column.gds --top column
 
 # the typical pattern on transistors, controller co-simulated
 pattern: all $(VENV)/bin/python

@@ -195,6 +195,12 @@ Recorded runs document under doc/:
 | `make crossings` | write, wake and sense at the supply crossings and the write at the opposite cap corners |
 | `make samples` | 300-sample SNM, sensing and write runs with a second seed |
 
+`make layout-rules` runs our own check of two layout rules on the drawn column
+(build/layout/column.gds, top cell `column`). It measures LU.b, where every part of an N+ area
+outside NWell must lie within 20 um of a contacted P+ substrate tie, and the spacing beside wide
+lines on Metal1 to Metal5 and TopMetal2. It prints each rule's violation count with their places
+in um and fails on any violation or when the layout is missing. CI does not run it yet.
+
 ## Sign-off
 
 `signoff` judges the benches against the specification's limits in
