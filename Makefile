@@ -31,6 +31,10 @@ build/layout/column.gds: layout/column.tcl layout/periphery.tcl layout/bitcell.t
 build/cells/column.spice: spice/column.sp $(COLUMN_LEAVES:%=build/cells/%.spice)
 	cat $(COLUMN_LEAVES:%=build/cells/%.spice) spice/column.sp > $@
 
+# the committed picture of the column, drawn from the built layout
+doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py $(VENV)/bin/python
+	$(VENV)/bin/python scripts/plot_layout.py $< $@ --width 500 --height 1700
+
 rtl: build/rtl/player.vvp
 
 # one image serves every sequence, which a bench names with the +sequence: plusarg

@@ -11,6 +11,10 @@
 * awake, every cell at 0
 .ic v(xdut.vddp)={vdd}
 .include $ROOT/benches/cells_zero_awake.inc
+
+* bitlines and column supplies preset, for the operating point at ss, -40 C
+.include $ROOT/benches/bitlines_high.inc
+
 .save v(xdut.wleni) v(xdut.xarray.xrep.rbl)
 .save v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb) v(xdut.xarray.xcol1.bl) v(xdut.xarray.xcol1.blb) v(xdut.xarray.xcol2.bl) v(xdut.xarray.xcol2.blb) v(xdut.xarray.xcol3.bl) v(xdut.xarray.xcol3.blb) v(xdut.xarray.xcol4.bl) v(xdut.xarray.xcol4.blb) v(xdut.xarray.xcol5.bl) v(xdut.xarray.xcol5.blb) v(xdut.xarray.xcol6.bl) v(xdut.xarray.xcol6.blb) v(xdut.xarray.xcol7.bl) v(xdut.xarray.xcol7.blb)
 .save v(xdut.xarray.xcol8.bl) v(xdut.xarray.xcol8.blb) v(xdut.xarray.xcol9.bl) v(xdut.xarray.xcol9.blb) v(xdut.xarray.xcol10.bl) v(xdut.xarray.xcol10.blb) v(xdut.xarray.xcol11.bl) v(xdut.xarray.xcol11.blb) v(xdut.xarray.xcol12.bl) v(xdut.xarray.xcol12.blb) v(xdut.xarray.xcol13.bl) v(xdut.xarray.xcol13.blb) v(xdut.xarray.xcol14.bl) v(xdut.xarray.xcol14.blb) v(xdut.xarray.xcol15.bl) v(xdut.xarray.xcol15.blb)

@@ -12,8 +12,8 @@
 .include $ROOT/benches/cells_checker.inc
 
 .save v(xdut.pchb) v(xdut.wake) v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb) v(xdut.xarray.xrep.rbl) v(xdut.xarray.xcol0.vddc)
-.save v(xdut.xarray.xcol0.xheader.hg) v(xdut.xarray.xcol1.xheader.hg) v(xdut.xarray.xcol2.xheader.hg) v(xdut.xarray.xcol3.xheader.hg) v(xdut.xarray.xcol4.xheader.hg) v(xdut.xarray.xcol5.xheader.hg) v(xdut.xarray.xcol6.xheader.hg) v(xdut.xarray.xcol7.xheader.hg)
-.save v(xdut.xarray.xcol8.xheader.hg) v(xdut.xarray.xcol9.xheader.hg) v(xdut.xarray.xcol10.xheader.hg) v(xdut.xarray.xcol11.xheader.hg) v(xdut.xarray.xcol12.xheader.hg) v(xdut.xarray.xcol13.xheader.hg) v(xdut.xarray.xcol14.xheader.hg) v(xdut.xarray.xcol15.xheader.hg)
+.save v(xdut.xarray.xcol0.xheader_hg) v(xdut.xarray.xcol1.xheader_hg) v(xdut.xarray.xcol2.xheader_hg) v(xdut.xarray.xcol3.xheader_hg) v(xdut.xarray.xcol4.xheader_hg) v(xdut.xarray.xcol5.xheader_hg) v(xdut.xarray.xcol6.xheader_hg) v(xdut.xarray.xcol7.xheader_hg)
+.save v(xdut.xarray.xcol8.xheader_hg) v(xdut.xarray.xcol9.xheader_hg) v(xdut.xarray.xcol10.xheader_hg) v(xdut.xarray.xcol11.xheader_hg) v(xdut.xarray.xcol12.xheader_hg) v(xdut.xarray.xcol13.xheader_hg) v(xdut.xarray.xcol14.xheader_hg) v(xdut.xarray.xcol15.xheader_hg)
 
 .control
 tran 0.5n 150n 0 250p
@@ -50,7 +50,7 @@ echo "vddl_leakage_na = $&vddl_leakage_na"
 * header gates of every column held at their sleep level, periphery still down
 let hg_asleep_max = 0
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran hg_asleep_$col max v(xdut.xarray.xcol{$col}.xheader.hg) from=2n to=10n
+  meas tran hg_asleep_$col max v(xdut.xarray.xcol{$col}.xheader_hg) from=2n to=10n
   let hg_asleep_max = max(hg_asleep_max, hg_asleep_$col)
 end
 let hg_asleep_max_mv = hg_asleep_max*1e3

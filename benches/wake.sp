@@ -12,27 +12,27 @@
 * from their awake levels. At ff the sleep bench settles VDDP at 22 mV and the bitlines at
 * 0.36 to 0.45 V. The cells hold the checkerboard.
 .ic v(xdut.vddp)=0 v(xdut.xarray.xrep.rbl)=0
-.ic v(xdut.xarray.xcol0.bl)=0 v(xdut.xarray.xcol0.blb)=0 v(xdut.xarray.xcol0.xsense.sl)=0 v(xdut.xarray.xcol0.xsense.slb)=0 v(xdut.xarray.xcol0.xsense.tail)=0 v(xdut.xarray.xcol0.xsense.zero)=0 v(xdut.xarray.xcol0.xsense.one)=0 v(xdut.xarray.xcol0.xheader.share)=0
-.ic v(xdut.xarray.xcol1.bl)=0 v(xdut.xarray.xcol1.blb)=0 v(xdut.xarray.xcol1.xsense.sl)=0 v(xdut.xarray.xcol1.xsense.slb)=0 v(xdut.xarray.xcol1.xsense.tail)=0 v(xdut.xarray.xcol1.xsense.zero)=0 v(xdut.xarray.xcol1.xsense.one)=0 v(xdut.xarray.xcol1.xheader.share)=0
-.ic v(xdut.xarray.xcol2.bl)=0 v(xdut.xarray.xcol2.blb)=0 v(xdut.xarray.xcol2.xsense.sl)=0 v(xdut.xarray.xcol2.xsense.slb)=0 v(xdut.xarray.xcol2.xsense.tail)=0 v(xdut.xarray.xcol2.xsense.zero)=0 v(xdut.xarray.xcol2.xsense.one)=0 v(xdut.xarray.xcol2.xheader.share)=0
-.ic v(xdut.xarray.xcol3.bl)=0 v(xdut.xarray.xcol3.blb)=0 v(xdut.xarray.xcol3.xsense.sl)=0 v(xdut.xarray.xcol3.xsense.slb)=0 v(xdut.xarray.xcol3.xsense.tail)=0 v(xdut.xarray.xcol3.xsense.zero)=0 v(xdut.xarray.xcol3.xsense.one)=0 v(xdut.xarray.xcol3.xheader.share)=0
-.ic v(xdut.xarray.xcol4.bl)=0 v(xdut.xarray.xcol4.blb)=0 v(xdut.xarray.xcol4.xsense.sl)=0 v(xdut.xarray.xcol4.xsense.slb)=0 v(xdut.xarray.xcol4.xsense.tail)=0 v(xdut.xarray.xcol4.xsense.zero)=0 v(xdut.xarray.xcol4.xsense.one)=0 v(xdut.xarray.xcol4.xheader.share)=0
-.ic v(xdut.xarray.xcol5.bl)=0 v(xdut.xarray.xcol5.blb)=0 v(xdut.xarray.xcol5.xsense.sl)=0 v(xdut.xarray.xcol5.xsense.slb)=0 v(xdut.xarray.xcol5.xsense.tail)=0 v(xdut.xarray.xcol5.xsense.zero)=0 v(xdut.xarray.xcol5.xsense.one)=0 v(xdut.xarray.xcol5.xheader.share)=0
-.ic v(xdut.xarray.xcol6.bl)=0 v(xdut.xarray.xcol6.blb)=0 v(xdut.xarray.xcol6.xsense.sl)=0 v(xdut.xarray.xcol6.xsense.slb)=0 v(xdut.xarray.xcol6.xsense.tail)=0 v(xdut.xarray.xcol6.xsense.zero)=0 v(xdut.xarray.xcol6.xsense.one)=0 v(xdut.xarray.xcol6.xheader.share)=0
-.ic v(xdut.xarray.xcol7.bl)=0 v(xdut.xarray.xcol7.blb)=0 v(xdut.xarray.xcol7.xsense.sl)=0 v(xdut.xarray.xcol7.xsense.slb)=0 v(xdut.xarray.xcol7.xsense.tail)=0 v(xdut.xarray.xcol7.xsense.zero)=0 v(xdut.xarray.xcol7.xsense.one)=0 v(xdut.xarray.xcol7.xheader.share)=0
-.ic v(xdut.xarray.xcol8.bl)=0 v(xdut.xarray.xcol8.blb)=0 v(xdut.xarray.xcol8.xsense.sl)=0 v(xdut.xarray.xcol8.xsense.slb)=0 v(xdut.xarray.xcol8.xsense.tail)=0 v(xdut.xarray.xcol8.xsense.zero)=0 v(xdut.xarray.xcol8.xsense.one)=0 v(xdut.xarray.xcol8.xheader.share)=0
-.ic v(xdut.xarray.xcol9.bl)=0 v(xdut.xarray.xcol9.blb)=0 v(xdut.xarray.xcol9.xsense.sl)=0 v(xdut.xarray.xcol9.xsense.slb)=0 v(xdut.xarray.xcol9.xsense.tail)=0 v(xdut.xarray.xcol9.xsense.zero)=0 v(xdut.xarray.xcol9.xsense.one)=0 v(xdut.xarray.xcol9.xheader.share)=0
-.ic v(xdut.xarray.xcol10.bl)=0 v(xdut.xarray.xcol10.blb)=0 v(xdut.xarray.xcol10.xsense.sl)=0 v(xdut.xarray.xcol10.xsense.slb)=0 v(xdut.xarray.xcol10.xsense.tail)=0 v(xdut.xarray.xcol10.xsense.zero)=0 v(xdut.xarray.xcol10.xsense.one)=0 v(xdut.xarray.xcol10.xheader.share)=0
-.ic v(xdut.xarray.xcol11.bl)=0 v(xdut.xarray.xcol11.blb)=0 v(xdut.xarray.xcol11.xsense.sl)=0 v(xdut.xarray.xcol11.xsense.slb)=0 v(xdut.xarray.xcol11.xsense.tail)=0 v(xdut.xarray.xcol11.xsense.zero)=0 v(xdut.xarray.xcol11.xsense.one)=0 v(xdut.xarray.xcol11.xheader.share)=0
-.ic v(xdut.xarray.xcol12.bl)=0 v(xdut.xarray.xcol12.blb)=0 v(xdut.xarray.xcol12.xsense.sl)=0 v(xdut.xarray.xcol12.xsense.slb)=0 v(xdut.xarray.xcol12.xsense.tail)=0 v(xdut.xarray.xcol12.xsense.zero)=0 v(xdut.xarray.xcol12.xsense.one)=0 v(xdut.xarray.xcol12.xheader.share)=0
-.ic v(xdut.xarray.xcol13.bl)=0 v(xdut.xarray.xcol13.blb)=0 v(xdut.xarray.xcol13.xsense.sl)=0 v(xdut.xarray.xcol13.xsense.slb)=0 v(xdut.xarray.xcol13.xsense.tail)=0 v(xdut.xarray.xcol13.xsense.zero)=0 v(xdut.xarray.xcol13.xsense.one)=0 v(xdut.xarray.xcol13.xheader.share)=0
-.ic v(xdut.xarray.xcol14.bl)=0 v(xdut.xarray.xcol14.blb)=0 v(xdut.xarray.xcol14.xsense.sl)=0 v(xdut.xarray.xcol14.xsense.slb)=0 v(xdut.xarray.xcol14.xsense.tail)=0 v(xdut.xarray.xcol14.xsense.zero)=0 v(xdut.xarray.xcol14.xsense.one)=0 v(xdut.xarray.xcol14.xheader.share)=0
-.ic v(xdut.xarray.xcol15.bl)=0 v(xdut.xarray.xcol15.blb)=0 v(xdut.xarray.xcol15.xsense.sl)=0 v(xdut.xarray.xcol15.xsense.slb)=0 v(xdut.xarray.xcol15.xsense.tail)=0 v(xdut.xarray.xcol15.xsense.zero)=0 v(xdut.xarray.xcol15.xsense.one)=0 v(xdut.xarray.xcol15.xheader.share)=0
+.ic v(xdut.xarray.xcol0.bl)=0 v(xdut.xarray.xcol0.blb)=0 v(xdut.xarray.xcol0.xsense_sl)=0 v(xdut.xarray.xcol0.xsense_slb)=0 v(xdut.xarray.xcol0.xsense_tail)=0 v(xdut.xarray.xcol0.xsense_zero)=0 v(xdut.xarray.xcol0.xsense_one)=0 v(xdut.xarray.xcol0.xheader_share)=0
+.ic v(xdut.xarray.xcol1.bl)=0 v(xdut.xarray.xcol1.blb)=0 v(xdut.xarray.xcol1.xsense_sl)=0 v(xdut.xarray.xcol1.xsense_slb)=0 v(xdut.xarray.xcol1.xsense_tail)=0 v(xdut.xarray.xcol1.xsense_zero)=0 v(xdut.xarray.xcol1.xsense_one)=0 v(xdut.xarray.xcol1.xheader_share)=0
+.ic v(xdut.xarray.xcol2.bl)=0 v(xdut.xarray.xcol2.blb)=0 v(xdut.xarray.xcol2.xsense_sl)=0 v(xdut.xarray.xcol2.xsense_slb)=0 v(xdut.xarray.xcol2.xsense_tail)=0 v(xdut.xarray.xcol2.xsense_zero)=0 v(xdut.xarray.xcol2.xsense_one)=0 v(xdut.xarray.xcol2.xheader_share)=0
+.ic v(xdut.xarray.xcol3.bl)=0 v(xdut.xarray.xcol3.blb)=0 v(xdut.xarray.xcol3.xsense_sl)=0 v(xdut.xarray.xcol3.xsense_slb)=0 v(xdut.xarray.xcol3.xsense_tail)=0 v(xdut.xarray.xcol3.xsense_zero)=0 v(xdut.xarray.xcol3.xsense_one)=0 v(xdut.xarray.xcol3.xheader_share)=0
+.ic v(xdut.xarray.xcol4.bl)=0 v(xdut.xarray.xcol4.blb)=0 v(xdut.xarray.xcol4.xsense_sl)=0 v(xdut.xarray.xcol4.xsense_slb)=0 v(xdut.xarray.xcol4.xsense_tail)=0 v(xdut.xarray.xcol4.xsense_zero)=0 v(xdut.xarray.xcol4.xsense_one)=0 v(xdut.xarray.xcol4.xheader_share)=0
+.ic v(xdut.xarray.xcol5.bl)=0 v(xdut.xarray.xcol5.blb)=0 v(xdut.xarray.xcol5.xsense_sl)=0 v(xdut.xarray.xcol5.xsense_slb)=0 v(xdut.xarray.xcol5.xsense_tail)=0 v(xdut.xarray.xcol5.xsense_zero)=0 v(xdut.xarray.xcol5.xsense_one)=0 v(xdut.xarray.xcol5.xheader_share)=0
+.ic v(xdut.xarray.xcol6.bl)=0 v(xdut.xarray.xcol6.blb)=0 v(xdut.xarray.xcol6.xsense_sl)=0 v(xdut.xarray.xcol6.xsense_slb)=0 v(xdut.xarray.xcol6.xsense_tail)=0 v(xdut.xarray.xcol6.xsense_zero)=0 v(xdut.xarray.xcol6.xsense_one)=0 v(xdut.xarray.xcol6.xheader_share)=0
+.ic v(xdut.xarray.xcol7.bl)=0 v(xdut.xarray.xcol7.blb)=0 v(xdut.xarray.xcol7.xsense_sl)=0 v(xdut.xarray.xcol7.xsense_slb)=0 v(xdut.xarray.xcol7.xsense_tail)=0 v(xdut.xarray.xcol7.xsense_zero)=0 v(xdut.xarray.xcol7.xsense_one)=0 v(xdut.xarray.xcol7.xheader_share)=0
+.ic v(xdut.xarray.xcol8.bl)=0 v(xdut.xarray.xcol8.blb)=0 v(xdut.xarray.xcol8.xsense_sl)=0 v(xdut.xarray.xcol8.xsense_slb)=0 v(xdut.xarray.xcol8.xsense_tail)=0 v(xdut.xarray.xcol8.xsense_zero)=0 v(xdut.xarray.xcol8.xsense_one)=0 v(xdut.xarray.xcol8.xheader_share)=0
+.ic v(xdut.xarray.xcol9.bl)=0 v(xdut.xarray.xcol9.blb)=0 v(xdut.xarray.xcol9.xsense_sl)=0 v(xdut.xarray.xcol9.xsense_slb)=0 v(xdut.xarray.xcol9.xsense_tail)=0 v(xdut.xarray.xcol9.xsense_zero)=0 v(xdut.xarray.xcol9.xsense_one)=0 v(xdut.xarray.xcol9.xheader_share)=0
+.ic v(xdut.xarray.xcol10.bl)=0 v(xdut.xarray.xcol10.blb)=0 v(xdut.xarray.xcol10.xsense_sl)=0 v(xdut.xarray.xcol10.xsense_slb)=0 v(xdut.xarray.xcol10.xsense_tail)=0 v(xdut.xarray.xcol10.xsense_zero)=0 v(xdut.xarray.xcol10.xsense_one)=0 v(xdut.xarray.xcol10.xheader_share)=0
+.ic v(xdut.xarray.xcol11.bl)=0 v(xdut.xarray.xcol11.blb)=0 v(xdut.xarray.xcol11.xsense_sl)=0 v(xdut.xarray.xcol11.xsense_slb)=0 v(xdut.xarray.xcol11.xsense_tail)=0 v(xdut.xarray.xcol11.xsense_zero)=0 v(xdut.xarray.xcol11.xsense_one)=0 v(xdut.xarray.xcol11.xheader_share)=0
+.ic v(xdut.xarray.xcol12.bl)=0 v(xdut.xarray.xcol12.blb)=0 v(xdut.xarray.xcol12.xsense_sl)=0 v(xdut.xarray.xcol12.xsense_slb)=0 v(xdut.xarray.xcol12.xsense_tail)=0 v(xdut.xarray.xcol12.xsense_zero)=0 v(xdut.xarray.xcol12.xsense_one)=0 v(xdut.xarray.xcol12.xheader_share)=0
+.ic v(xdut.xarray.xcol13.bl)=0 v(xdut.xarray.xcol13.blb)=0 v(xdut.xarray.xcol13.xsense_sl)=0 v(xdut.xarray.xcol13.xsense_slb)=0 v(xdut.xarray.xcol13.xsense_tail)=0 v(xdut.xarray.xcol13.xsense_zero)=0 v(xdut.xarray.xcol13.xsense_one)=0 v(xdut.xarray.xcol13.xheader_share)=0
+.ic v(xdut.xarray.xcol14.bl)=0 v(xdut.xarray.xcol14.blb)=0 v(xdut.xarray.xcol14.xsense_sl)=0 v(xdut.xarray.xcol14.xsense_slb)=0 v(xdut.xarray.xcol14.xsense_tail)=0 v(xdut.xarray.xcol14.xsense_zero)=0 v(xdut.xarray.xcol14.xsense_one)=0 v(xdut.xarray.xcol14.xheader_share)=0
+.ic v(xdut.xarray.xcol15.bl)=0 v(xdut.xarray.xcol15.blb)=0 v(xdut.xarray.xcol15.xsense_sl)=0 v(xdut.xarray.xcol15.xsense_slb)=0 v(xdut.xarray.xcol15.xsense_tail)=0 v(xdut.xarray.xcol15.xsense_zero)=0 v(xdut.xarray.xcol15.xsense_one)=0 v(xdut.xarray.xcol15.xheader_share)=0
 .include $ROOT/benches/cells_checker.inc
 .save v(PRE) v(xdut.pchb) v(xdut.wake) v(xdut.wen) v(xdut.asten) v(xdut.xarray.xrep.rbl)
 .save v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol0.blb) v(xdut.xarray.xcol15.bl) v(xdut.xarray.xcol15.blb)
-.save v(xdut.xarray.xcol0.xheader.hg) v(xdut.xarray.xcol0.xheader.idle) v(xdut.xarray.xcol1.xheader.hg) v(xdut.xarray.xcol1.xheader.idle) v(xdut.xarray.xcol2.xheader.hg) v(xdut.xarray.xcol2.xheader.idle) v(xdut.xarray.xcol3.xheader.hg) v(xdut.xarray.xcol3.xheader.idle) v(xdut.xarray.xcol4.xheader.hg) v(xdut.xarray.xcol4.xheader.idle) v(xdut.xarray.xcol5.xheader.hg) v(xdut.xarray.xcol5.xheader.idle) v(xdut.xarray.xcol6.xheader.hg) v(xdut.xarray.xcol6.xheader.idle) v(xdut.xarray.xcol7.xheader.hg) v(xdut.xarray.xcol7.xheader.idle)
-.save v(xdut.xarray.xcol8.xheader.hg) v(xdut.xarray.xcol8.xheader.idle) v(xdut.xarray.xcol9.xheader.hg) v(xdut.xarray.xcol9.xheader.idle) v(xdut.xarray.xcol10.xheader.hg) v(xdut.xarray.xcol10.xheader.idle) v(xdut.xarray.xcol11.xheader.hg) v(xdut.xarray.xcol11.xheader.idle) v(xdut.xarray.xcol12.xheader.hg) v(xdut.xarray.xcol12.xheader.idle) v(xdut.xarray.xcol13.xheader.hg) v(xdut.xarray.xcol13.xheader.idle) v(xdut.xarray.xcol14.xheader.hg) v(xdut.xarray.xcol14.xheader.idle) v(xdut.xarray.xcol15.xheader.hg) v(xdut.xarray.xcol15.xheader.idle)
+.save v(xdut.xarray.xcol0.xheader_hg) v(xdut.xarray.xcol0.xheader_idle) v(xdut.xarray.xcol1.xheader_hg) v(xdut.xarray.xcol1.xheader_idle) v(xdut.xarray.xcol2.xheader_hg) v(xdut.xarray.xcol2.xheader_idle) v(xdut.xarray.xcol3.xheader_hg) v(xdut.xarray.xcol3.xheader_idle) v(xdut.xarray.xcol4.xheader_hg) v(xdut.xarray.xcol4.xheader_idle) v(xdut.xarray.xcol5.xheader_hg) v(xdut.xarray.xcol5.xheader_idle) v(xdut.xarray.xcol6.xheader_hg) v(xdut.xarray.xcol6.xheader_idle) v(xdut.xarray.xcol7.xheader_hg) v(xdut.xarray.xcol7.xheader_idle)
+.save v(xdut.xarray.xcol8.xheader_hg) v(xdut.xarray.xcol8.xheader_idle) v(xdut.xarray.xcol9.xheader_hg) v(xdut.xarray.xcol9.xheader_idle) v(xdut.xarray.xcol10.xheader_hg) v(xdut.xarray.xcol10.xheader_idle) v(xdut.xarray.xcol11.xheader_hg) v(xdut.xarray.xcol11.xheader_idle) v(xdut.xarray.xcol12.xheader_hg) v(xdut.xarray.xcol12.xheader_idle) v(xdut.xarray.xcol13.xheader_hg) v(xdut.xarray.xcol13.xheader_idle) v(xdut.xarray.xcol14.xheader_hg) v(xdut.xarray.xcol14.xheader_idle) v(xdut.xarray.xcol15.xheader_hg) v(xdut.xarray.xcol15.xheader_idle)
 
 .control
 tran 0.5n 70n 0 250p
@@ -86,10 +86,10 @@ end
 let hg_swing = 0
 let switch_swing = 0
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran hg_hi_$col max v(xdut.xarray.xcol{$col}.xheader.hg) from=0 to=$&hold_off
-  meas tran hg_lo_$col min v(xdut.xarray.xcol{$col}.xheader.hg) from=0 to=$&hold_off
-  meas tran idle_hi_$col max v(xdut.xarray.xcol{$col}.xheader.idle) from=0 to=$&hold_off
-  meas tran idle_lo_$col min v(xdut.xarray.xcol{$col}.xheader.idle) from=0 to=$&hold_off
+  meas tran hg_hi_$col max v(xdut.xarray.xcol{$col}.xheader_hg) from=0 to=$&hold_off
+  meas tran hg_lo_$col min v(xdut.xarray.xcol{$col}.xheader_hg) from=0 to=$&hold_off
+  meas tran idle_hi_$col max v(xdut.xarray.xcol{$col}.xheader_idle) from=0 to=$&hold_off
+  meas tran idle_lo_$col min v(xdut.xarray.xcol{$col}.xheader_idle) from=0 to=$&hold_off
   let hg_swing = max(hg_swing, hg_hi_$col - hg_lo_$col)
   let switch_swing = max(switch_swing, idle_hi_$col - idle_lo_$col)
 end

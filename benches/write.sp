@@ -22,6 +22,10 @@ rgrid2 grid2 0 1k
 .ic v(xdut.vddp)={vdd}
 .include $ROOT/benches/cells_checker_awake.inc
 
+* The bitlines and column supplies are preset too: with the extracted column the operating point
+* at ss, -40 C, 0.90 V does not converge while the keepers hold the bitlines as latches.
+.include $ROOT/benches/bitlines_high.inc
+
 * access timing and the column nodes of both written rows
 .save v(xdut.wleni) v(xdut.prei) v(xdut.pchb) v(xdut.wen) v(xdut.asten) v(xdut.xctl.pch) v(LOWV) v(ASSIST)
 .save v(xdut.xarray.xcol0.bl) v(xdut.xarray.xcol1.bl) v(xdut.xarray.xcol2.bl) v(xdut.xarray.xcol3.bl)
@@ -36,14 +40,14 @@ rgrid2 grid2 0 1k
 .save v(xdut.xarray.xcol4.vddc) v(xdut.xarray.xcol5.vddc) v(xdut.xarray.xcol6.vddc) v(xdut.xarray.xcol7.vddc)
 .save v(xdut.xarray.xcol8.vddc) v(xdut.xarray.xcol9.vddc) v(xdut.xarray.xcol10.vddc) v(xdut.xarray.xcol11.vddc)
 .save v(xdut.xarray.xcol12.vddc) v(xdut.xarray.xcol13.vddc) v(xdut.xarray.xcol14.vddc) v(xdut.xarray.xcol15.vddc)
-.save v(xdut.xarray.xcol0.xcell5.qb) v(xdut.xarray.xcol1.xcell5.qb) v(xdut.xarray.xcol2.xcell5.qb) v(xdut.xarray.xcol3.xcell5.qb)
-.save v(xdut.xarray.xcol4.xcell5.qb) v(xdut.xarray.xcol5.xcell5.qb) v(xdut.xarray.xcol6.xcell5.qb) v(xdut.xarray.xcol7.xcell5.qb)
-.save v(xdut.xarray.xcol8.xcell5.qb) v(xdut.xarray.xcol9.xcell5.qb) v(xdut.xarray.xcol10.xcell5.qb) v(xdut.xarray.xcol11.xcell5.qb)
-.save v(xdut.xarray.xcol12.xcell5.qb) v(xdut.xarray.xcol13.xcell5.qb) v(xdut.xarray.xcol14.xcell5.qb) v(xdut.xarray.xcol15.xcell5.qb)
-.save v(xdut.xarray.xcol0.xcell10.qb) v(xdut.xarray.xcol1.xcell10.qb) v(xdut.xarray.xcol2.xcell10.qb) v(xdut.xarray.xcol3.xcell10.qb)
-.save v(xdut.xarray.xcol4.xcell10.qb) v(xdut.xarray.xcol5.xcell10.qb) v(xdut.xarray.xcol6.xcell10.qb) v(xdut.xarray.xcol7.xcell10.qb)
-.save v(xdut.xarray.xcol8.xcell10.qb) v(xdut.xarray.xcol9.xcell10.qb) v(xdut.xarray.xcol10.xcell10.qb) v(xdut.xarray.xcol11.xcell10.qb)
-.save v(xdut.xarray.xcol12.xcell10.qb) v(xdut.xarray.xcol13.xcell10.qb) v(xdut.xarray.xcol14.xcell10.qb) v(xdut.xarray.xcol15.xcell10.qb)
+.save v(xdut.xarray.xcol0.xcell5_qb) v(xdut.xarray.xcol1.xcell5_qb) v(xdut.xarray.xcol2.xcell5_qb) v(xdut.xarray.xcol3.xcell5_qb)
+.save v(xdut.xarray.xcol4.xcell5_qb) v(xdut.xarray.xcol5.xcell5_qb) v(xdut.xarray.xcol6.xcell5_qb) v(xdut.xarray.xcol7.xcell5_qb)
+.save v(xdut.xarray.xcol8.xcell5_qb) v(xdut.xarray.xcol9.xcell5_qb) v(xdut.xarray.xcol10.xcell5_qb) v(xdut.xarray.xcol11.xcell5_qb)
+.save v(xdut.xarray.xcol12.xcell5_qb) v(xdut.xarray.xcol13.xcell5_qb) v(xdut.xarray.xcol14.xcell5_qb) v(xdut.xarray.xcol15.xcell5_qb)
+.save v(xdut.xarray.xcol0.xcell10_qb) v(xdut.xarray.xcol1.xcell10_qb) v(xdut.xarray.xcol2.xcell10_qb) v(xdut.xarray.xcol3.xcell10_qb)
+.save v(xdut.xarray.xcol4.xcell10_qb) v(xdut.xarray.xcol5.xcell10_qb) v(xdut.xarray.xcol6.xcell10_qb) v(xdut.xarray.xcol7.xcell10_qb)
+.save v(xdut.xarray.xcol8.xcell10_qb) v(xdut.xarray.xcol9.xcell10_qb) v(xdut.xarray.xcol10.xcell10_qb) v(xdut.xarray.xcol11.xcell10_qb)
+.save v(xdut.xarray.xcol12.xcell10_qb) v(xdut.xarray.xcol13.xcell10_qb) v(xdut.xarray.xcol14.xcell10_qb) v(xdut.xarray.xcol15.xcell10_qb)
 
 * access edges and the range pin's switch, which falls in the high phase after the read
 .csparam assisted_edge = {first_edge + period}
@@ -78,7 +82,7 @@ let ok = 1
 * crosses then reads as a write of 1e12 ps instead of the previous column's time.
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tcross = 1
-  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell5.q)=v(xdut.xarray.xcol{$col}.xcell5.qb) cross=1 td=$&twl
+  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell5_q)=v(xdut.xarray.xcol{$col}.xcell5_qb) cross=1 td=$&twl
   let delay = (tcross - twl)*1e12
   if delay > write_ps
     let write_ps = delay
@@ -123,7 +127,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $row = 5
       let bit = 1 - bit
     end
-    meas tran cell find v(xdut.xarray.xcol{$col}.xcell{$row}.q) at=$&check_at
+    meas tran cell find v(xdut.xarray.xcol{$col}.xcell{$row}_q) at=$&check_at
     if bit = 1
       if cell < vsupply/2
         let ok = 0
@@ -156,12 +160,12 @@ let plain_ps = 0
 let plain_ok = 1
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tcross = 1
-  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell10.q)=v(xdut.xarray.xcol{$col}.xcell10.qb) cross=1 td=$&twl_plain
+  meas tran tcross when v(xdut.xarray.xcol{$col}.xcell10_q)=v(xdut.xarray.xcol{$col}.xcell10_qb) cross=1 td=$&twl_plain
   let delay = (tcross - twl_plain)*1e12
   if delay > plain_ps
     let plain_ps = delay
   end
-  meas tran cell find v(xdut.xarray.xcol{$col}.xcell10.q) at=$&tfinal
+  meas tran cell find v(xdut.xarray.xcol{$col}.xcell10_q) at=$&tfinal
   let bit = 1 - $col % 2
   if bit = 1
     if cell < vsupply/2

@@ -67,16 +67,18 @@ N 1000 20 1000 130 {lab=BLB}
 N 640 -170 640 -150 {lab=BLB}
 N 640 -150 1000 -150 {lab=BLB}
 N 1000 -100 1100 -100 {lab=BLB}
-T {write stacks: WEN devices 1.5/0.13 next
+T {write stacks: WEN devices 2.5/0.13 next
 to the bitline, since WEN's charge droops
 VDDP at the access edge. Data devices
-2.5/0.13 cut the stack resistance, and
+4.0/0.13 cut the stack resistance, and
 their gates switch in the low phase,
 where 16 D lines flipping at once also
-droop VDDP} -30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 1 {name=MWL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+droop VDDP. Sized for the drawn bitline
+(about 21 fF of wiring), which the
+1.5/2.5 stacks left at 0.77 V at WL 50%} -30 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 1 {name=MWL l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 160 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 280 0 1 {name=MDL l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 280 0 1 {name=MDL l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 310 300 330 {lab=VSS}
 N 300 280 290 280 {lab=VSS}
 N 290 280 290 330 {lab=VSS}
@@ -84,9 +86,9 @@ N 290 330 300 330 {lab=VSS}
 C {lab_pin.sym} 290 330 0 0 {name=l28 lab=VSS}
 N 300 190 300 250 {lab=left}
 C {lab_wire.sym} 300 220 0 0 {name=l23 lab=left}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 160 0 0 {name=MWR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 160 0 0 {name=MWR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 160 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 280 0 0 {name=MDR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 280 0 0 {name=MDR l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1000 310 1000 330 {lab=VSS}
 N 1000 280 1010 280 {lab=VSS}
 N 1010 280 1010 330 {lab=VSS}
@@ -98,13 +100,13 @@ N 340 160 500 160 {lab=WEN}
 N 500 160 960 160 {lab=WEN}
 N 500 160 500 400 {lab=WEN}
 N 500 400 100 400 {lab=WEN}
-T {data inverter on VDDP,
-wells on VDD} 700 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 230 0 1 {name=MDP l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {data inverter on VDDP, 0.5 um for
+the wider data device, wells on VDD} 700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 230 0 1 {name=MDP l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 630 200 630 180 {lab=VDDP}
 C {lab_pin.sym} 630 180 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 630 230 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 330 0 1 {name=MDN l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 330 0 1 {name=MDN l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 630 360 630 380 {lab=VSS}
 N 630 330 620 330 {lab=VSS}
 N 620 330 620 380 {lab=VSS}

@@ -94,10 +94,11 @@ C {lab_pin.sym} 650 240 0 1 {name=l35 lab=VSS}
 T {latch on VDDP, wells on VDD,
 input pair 1.6/0.2 sized for offset} 340 280 0 0 0.2 0.2 {}
 T {output inverters on VDDP, low until the latch
-resolves, PMOS 0.8 for a fast rise} 340 400 0 0 0.2 0.2 {}
+resolves, PMOS 1.6 to drive zero and one
+over their drawn wiring} 340 400 0 0 0.2 0.2 {}
 N 120 0 120 360 {lab=sl}
 N 120 360 120 480 {lab=sl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 360 0 0 {name=MOPL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 360 0 0 {name=MOPL l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 360 0 1 {name=l48 lab=VDD}
 N 160 330 160 310 {lab=VDDP}
 C {lab_pin.sym} 160 310 0 1 {name=l45 lab=VDDP}
@@ -113,7 +114,7 @@ N 160 420 300 420 {lab=zero}
 C {lab_wire.sym} 240 420 0 0 {name=l47 lab=zero}
 N 1160 40 1160 360 {lab=slb}
 N 1160 360 1160 480 {lab=slb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 360 0 1 {name=MOPR l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 360 0 1 {name=MOPR l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 360 0 0 {name=l52 lab=VDD}
 N 1120 330 1120 310 {lab=VDDP}
 C {lab_pin.sym} 1120 310 0 0 {name=l49 lab=VDDP}
@@ -190,16 +191,17 @@ N 640 910 650 910 {lab=VSS}
 N 650 910 650 960 {lab=VSS}
 N 640 960 650 960 {lab=VSS}
 C {lab_pin.sym} 650 960 0 1 {name=l87 lab=VSS}
-T {shifter to VDDL, PMOS 0.3/0.3 weak enough to lose to the set devices
-and to the static NMOS 0.3/0.13, which restore Q from the latch
-after VDDL returns, at VDD 0.9 V against VDDL 1.32 V} -120 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 1080 0 1 {name=MSPB l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shifter to VDDL, PMOS 0.7/0.3 raises na over its drawn wiring,
+and is still weak enough to lose to the set devices at VDD 0.9 V
+against VDDL 1.32 V (1.0/0.3 no longer is at ss); the static
+NMOS 0.3/0.13 restore Q from the latch after VDDL returns} -120 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1080 0 1 {name=MSPB l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 430 1050 430 1030 {lab=VDDL}
 N 430 1080 420 1080 {lab=VDDL}
 N 420 1080 420 1030 {lab=VDDL}
 N 420 1030 430 1030 {lab=VDDL}
 C {lab_pin.sym} 420 1030 0 0 {name=l105 lab=VDDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 830 1080 0 0 {name=MSPA l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 1080 0 0 {name=MSPA l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 850 1050 850 1030 {lab=VDDL}
 N 850 1080 860 1080 {lab=VDDL}
 N 860 1080 860 1030 {lab=VDDL}
@@ -258,7 +260,7 @@ N 640 1390 650 1390 {lab=VSS}
 N 650 1390 650 1440 {lab=VSS}
 N 640 1440 650 1440 {lab=VSS}
 C {lab_pin.sym} 650 1440 0 1 {name=l99 lab=VSS}
-T {Q driver on VDDL, 0.8/0.2 and 0.3/0.13,
+T {Q driver on VDDL, 0.8/0.2 and 0.8/0.13,
 small for sleep leakage on VDDL} 1020 1000 0 0 0.2 0.2 {}
 N 940 1200 1140 1200 {lab=na}
 N 1140 1140 1140 1200 {lab=na}
@@ -269,7 +271,7 @@ N 1180 1140 1190 1140 {lab=VDDL}
 N 1190 1140 1190 1090 {lab=VDDL}
 N 1180 1090 1190 1090 {lab=VDDL}
 C {lab_pin.sym} 1190 1090 0 1 {name=l117 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1260 0 0 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1260 0 0 {name=MQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 1290 1180 1310 {lab=VSS}
 N 1180 1260 1190 1260 {lab=VSS}
 N 1190 1260 1190 1310 {lab=VSS}

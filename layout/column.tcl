@@ -3,30 +3,39 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here bitcell.tcl]
 source [file join $here periphery.tcl]
 
 load column -quiet
 snap internal
 
-# periphery rows from the bottom up: sense amplifier, prech_write, header
+# periphery rows from the bottom up: sense amplifier, prech_write, header; each n-row
+# shares its channel with the p-row above it
 set rows {
-    {nmos VSS {tap sense.MSNA sense.MFA sense.MES ~sense.MFB ~sense.MSNB sense.MQN tap}}
-    {pmos VDDL {tap sense.MSPA ~sense.MSPB sense.MQP tap}}
-    {nmos VSS {tap sense.MKNL sense.MSZ sense.MEL ~sense.MSO ~sense.MKNR tap}}
-    {pmos VDD {tap sense.MOPL sense.MLPL sense.MRL ~sense.MRR ~sense.MLPR ~sense.MOPR tap}}
-    {nmos VSS {tap sense.MONL sense.MLNL sense.MT ~sense.MLNR ~sense.MONR tap}}
-    {pmos VDD {tap sense.MKPL sense.MIL sense.MILH ~sense.MIRH ~sense.MIR ~sense.MKPR tap}}
+    {nmos VSS {tap sense.MQN sense.MSNA sense.MFA sense.MES ~sense.MFB ~sense.MSNB tap}}
+    {pmos VDDL {tap sense.MQP sense.MSPA ~sense.MSPB tap}}
+    {nmos VSS {tap sense.MONL sense.MKNL sense.MSZ sense.MEL ~sense.MSO ~sense.MKNR ~sense.MONR tap}}
+    {pmos VDD {tap sense.MOPL sense.MKPL ~sense.MKPR ~sense.MOPR tap}}
+    {nmos VSS {tap sense.MLNL sense.MT ~sense.MLNR tap}}
+    {pmos VDD {tap sense.MILH sense.MIL sense.MLPL sense.MRL gap ~sense.MRR ~sense.MLPR ~sense.MIR ~sense.MIRH tap}}
     {nmos VSS {tap prech.MDL prech.MWL ~prech.MWR ~prech.MDR prech.MDN tap}}
     {pmos VDD {tap prech.MKL prech.MPL prech.MEQ ~prech.MPR ~prech.MKR prech.MDP tap}}
     {nmos VSS {tap header.MCN header.MCS header.MNA header.MNH header.MGN header.MRS header.MRS2 tap}}
     {pmos VDD {tap header.MCH header.MCA header.MIA header.MIH header.MH header.MGP header.MSH tap}}
 }
+
 set ports {PCHB WEN D AST SAE HOLD HOLDB Q VDD VDDP VDDL VSS}
 
+# array above y = 0; the periphery takes the first line of each of its nets
+set interface [bitcell::array]
+set array_lines {}
+foreach net {BL BLB VDDC VSS VDD} {
+    lappend array_lines [list $net {*}[lindex [dict get $interface $net] 0]]
+}
+
 periphery::read_netlist [file join $root spice column.sp] [file join $root build cells]
-set array_lines {{BL -0.6 metal2} {BLB 0.6 metal2} {VDDC 0.0 metal3} {VSS -1.4 metal3} {VDD 1.4 metal3}}
 set pairs {BL BLB sense.sl sense.slb sense.zero sense.one sense.ql sense.qlb sense.na sense.nb}
-set extent [periphery::build $rows $array_lines $ports $pairs {header.CA 8 1.0} -0.8]
+set extent [periphery::build $rows $array_lines $ports $pairs {header.CA 4 1.0} -0.8]
 puts "periphery extent: $extent"
 
 select top cell

@@ -12,14 +12,31 @@ namespace eval periphery {
     variable device_gap 0.56   ;# drain contact to the next device's source contact
     variable gate_to_active 0.50
     variable track_pitch 0.41
+    variable frame {0.0 1}
 }
 
 proc periphery::snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Devices are drawn in a row's own frame: y up from its gate pads, or down for a row
+# that faces the channel below it
+proc periphery::frame {origin sign} {
+    variable frame
+    set frame [list $origin $sign]
+}
+
+proc periphery::y {local} {
+    variable frame
+    lassign $frame origin sign
+    return [expr {$origin + $sign * $local}]
+}
+
 proc periphery::rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    set low [y $y0]
+    set high [y $y1]
+    if {$low > $high} { lassign [list $high $low] low high }
+    box values [snap $x0]um [snap $low]um [snap $x1]um [snap $high]um
     paint $layer
 }
 
@@ -87,7 +104,7 @@ proc periphery::read_netlist {column_sp cell_dir} {
 }
 
 # Placement: each row holds one device type on one bulk net; an item is a device
-# name, ~name for its mirror image, or "tap" for a substrate or well tie
+# name, ~name for its mirror image, "tap" for a substrate or well tie, or "gap" for space
 proc periphery::gate_step {length} {
     variable pitch
     # contact edge 0.11 from the gate, and the Metal2 pitch between the three drops
@@ -101,6 +118,10 @@ proc periphery::place_row {items} {
     set previous ""
     set placed {}
     foreach item $items {
+        if {$item eq "gap"} {
+            set x [expr {$x + $device_gap}]
+            continue
+        }
         set mirror [string match ~* $item]
         set name [string trimleft $item ~]
         if {$name ne "tap" && ![dict exists $devices $name]} { error "row names unknown device $name" }
@@ -136,19 +157,83 @@ proc periphery::item_terminals {row_bulk entry} {
         [list $last [snap [expr {$left + 2 * $step}]]]]
 }
 
-# Tracks: left-edge packing of net spans in one channel; returns net -> track index
-proc periphery::pack_tracks {spans} {
-    set order [lsort -real -index 1 $spans]
-    set ends {}
+# Tracks: left-edge packing of net spans in one channel; returns net -> track index.
+# A drop from the p-row above and one from the n-row below at the same x must not meet,
+# so each {lower upper} pair puts upper's track at least two above lower's.
+proc periphery::pack_tracks {spans constraints {pairs {}}} {
+    set partner {}
+    foreach {left_net right_net} $pairs {
+        dict set partner $left_net $right_net
+        dict set partner $right_net $left_net
+    }
+    set below {}
+    foreach pair $constraints {
+        lassign $pair lower upper
+        dict lappend below $upper $lower
+    }
+
+    # nets in constraint order, each after every net that must lie under it
+    set order {}
+    set remaining [lsort -real -index 1 $spans]
+    while {[llength $remaining]} {
+        set progress 0
+        set next {}
+        foreach span $remaining {
+            set net [lindex $span 0]
+            set ready 1
+            if {[dict exists $below $net]} {
+                foreach lower [dict get $below $net] {
+                    if {[lsearch -exact -index 0 $order $lower] < 0} { set ready 0; break }
+                }
+            }
+            if {$ready} { lappend order $span; set progress 1 } else { lappend next $span }
+        }
+        if {!$progress} { error "channel has a cycle of crossing drops: [lmap span $next {lindex $span 0}]" }
+        set remaining $next
+    }
+
+    set tracks {}
     set assigned {}
     foreach span $order {
         lassign $span net left right
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.50 > $left} { incr index }
-        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
+        set least 0
+        if {[dict exists $below $net]} {
+            foreach lower [dict get $below $net] { set least [expr {max($least, [dict get $assigned $lower] + 2)}] }
+        }
+        set index $least
+        while {1} {
+            while {$index >= [llength $tracks]} { lappend tracks {} }
+            set clear 1
+            foreach taken [lindex $tracks $index] {
+                lassign $taken other_left other_right
+                if {$left < $other_right + 0.50 && $other_left < $right + 0.50} { set clear 0; break }
+            }
+
+            # the two halves of a differential pair never run on neighbouring tracks
+            if {$clear && [dict exists $partner $net] && [dict exists $assigned [dict get $partner $net]]} {
+                if {abs([dict get $assigned [dict get $partner $net]] - $index) < 2} { set clear 0 }
+            }
+            if {$clear} { break }
+            incr index
+        }
+        lset tracks $index [concat [lindex $tracks $index] [list [list $left $right]]]
         dict set assigned $net $index
     }
-    return [list $assigned [llength $ends]]
+    return [list $assigned [llength $tracks]]
+}
+
+proc periphery::crossing_cycle {lower upper} {
+    variable pitch
+    set constraints {}
+    foreach bottom $lower {
+        foreach top $upper {
+            if {[lindex $bottom 0] ne [lindex $top 0] && abs([lindex $bottom 1] - [lindex $top 1]) < $pitch - 0.001} {
+                lappend constraints [list [lindex $bottom 0] [lindex $top 0]]
+            }
+        }
+    }
+    set spans [lmap net [lsort -unique [concat [lmap t $lower {lindex $t 0}] [lmap t $upper {lindex $t 0}]]] {list $net 0 0}]
+    return [catch {pack_tracks $spans [lsort -unique $constraints]}]
 }
 
 # Trunk slots on a 0.41 um grid, nearest to the net's centre that keeps clear of the others
@@ -243,36 +328,55 @@ proc periphery::drop_start {entry position base} {
     return [expr {$base + $gate_to_active + max(0.15 + ($contacts - 1) * 0.34 + 0.13, 0.47) - 0.15}]
 }
 
-# rows: {kind bulk items} from the bottom up; external: {net x layer} lines that
-# come down from the array to y = 0; ports: nets labelled at the bottom edge;
-# pairs: nets whose trunks mirror each other about x = 0;
+# rows: {kind bulk items} from the bottom up, n-rows and p-rows taking turns, so that
+# each n-row faces up and the p-row above it faces down into the channel they share;
+# external: {net x layer} lines that come down from the array to y = 0; ports: nets
+# labelled on their tracks; pairs: nets whose trunks mirror each other about x = 0;
 # cap: {device channel x} puts the MIM capacitor above that channel's tracks
 proc periphery::build {rows external ports pairs cap top} {
     variable devices
     variable track_pitch
     variable pitch
 
-    # placement and terminals by channel; channel k lies above row k, the last one
-    # above every row takes the array's lines
+    # placement, and terminals by channel; the last channel takes the array's lines
     set placed {}
     set channels {}
+    set index 0
     foreach row $rows {
         lassign $row kind bulk items
+        if {$kind ne [expr {$index % 2 ? "pmos" : "nmos"}]} { error "row $index must be [expr {$index % 2 ? "pmos" : "nmos"}]" }
         set entries [place_row $items]
+
+        # a p-row moves sideways until its drops and the n-row's can share the channel
+        if {$index % 2} {
+            set lower [lmap terminal [lindex $channels end] {lrange $terminal 0 1}]
+            set shifted ""
+            foreach offset {0 0.205 -0.205 0.1 -0.1 0.3 -0.3 0.41 -0.41 0.5 -0.5 0.615 -0.615 0.7 -0.7} {
+                set trial [lmap entry $entries {lreplace $entry 1 1 [snap [expr {[lindex $entry 1] + $offset}]]}]
+                set upper {}
+                foreach entry $trial { lappend upper {*}[item_terminals $bulk $entry] }
+                if {![crossing_cycle $lower $upper]} { set shifted $trial; break }
+            }
+            if {$shifted eq ""} { error "row $index: no sideways shift lets its drops pass the row below" }
+            if {$offset != 0} { puts "row $index shifted by $offset um" }
+            set entries $shifted
+        }
         lappend placed $entries
-        set terminals {}
+        if {$index % 2 == 0} { lappend channels {} }
+        set terminals [lindex $channels end]
+        set row_index $index
         foreach entry $entries {
             set position 0
             foreach terminal [item_terminals $bulk $entry] {
-                lappend terminals [list {*}$terminal $entry $position]
+                lappend terminals [list {*}$terminal $entry $position $row_index]
                 incr position
             }
         }
-        lappend channels $terminals
+        lset channels end $terminals
+        incr index
     }
-    set transfer [llength $rows]
     set terminals {}
-    foreach line $external { lappend terminals [list [lindex $line 0] [lindex $line 1] array [lindex $line 2]] }
+    foreach line $external { lappend terminals [list [lindex $line 0] [lindex $line 1] array [lindex $line 2] -1] }
     lappend channels $terminals
 
     # the capacitor's pins come down on Metal4 from its plates
@@ -281,13 +385,10 @@ proc periphery::build {rows external ports pairs cap top} {
     set side [dict get $devices $cap_name w]
     set bottom_x [snap [expr {$cap_left + 0.30}]]
     set top_x [snap [expr {$cap_left - 1.97}]]
-    set cap_terminals [list [list $bottom_net $bottom_x cap 0] [list $top_net $top_x cap 1]]
+    set cap_terminals [list [list $bottom_net $bottom_x cap 0 -1] [list $top_net $top_x cap 1 -1]]
     lset channels $cap_channel [concat [lindex $channels $cap_channel] $cap_terminals]
 
-    # every device pin must land somewhere
-    foreach name [dict keys $devices] {
-        if {[dict get $devices $name model] eq "cap_cmim" && $name ne $cap_name} { error "$name is not placed" }
-    }
+    # every device must be placed once
     set used {}
     foreach entries $placed { foreach entry $entries { lappend used [lindex $entry 0] } }
     foreach name [dict keys $devices] {
@@ -314,11 +415,12 @@ proc periphery::build {rows external ports pairs cap top} {
         foreach net [list $left_net $right_net] {
             if {![dict exists $net_channels $net]} { error "pair net $net has no pins" }
         }
-        for {set step 1} {1} {incr step} {
+        if {[llength [lsort -unique [dict get $net_channels $left_net]]] < 2} { continue }
+        for {set step 3} {1} {incr step} {
             set x [snap [expr {$step * $pitch}]]
             set clear 1
             foreach other $taken {
-                if {abs($x - $other) < $pitch - 0.001 || abs(-$x - $other) < $pitch - 0.001} { set clear 0; break }
+                if {abs($x - $other) < 3 * $pitch - 0.001 || abs(-$x - $other) < 3 * $pitch - 0.001} { set clear 0; break }
             }
             if {$clear} { break }
         }
@@ -330,8 +432,8 @@ proc periphery::build {rows external ports pairs cap top} {
     foreach net [lsort [dict keys $net_channels]] {
         if {[dict exists $trunks $net]} { continue }
         set spread [lsort -unique [dict get $net_channels $net]]
-        if {[llength $spread] < 2 && [lsearch -exact $ports $net] < 0} {
-            if {[llength [dict get $net_x $net]] < 2} { error "net $net has a single pin" }
+        if {[llength $spread] < 2} {
+            if {[llength [dict get $net_x $net]] < 2 && [lsearch -exact $ports $net] < 0} { error "net $net has a single pin" }
             continue
         }
         set xs [dict get $net_x $net]
@@ -339,9 +441,6 @@ proc periphery::build {rows external ports pairs cap top} {
         set x [trunk_slot $centre $taken]
         lappend taken $x
         dict set trunks $net $x
-    }
-    foreach net {BL BLB} {
-        if {[dict exists $trunks $net]} { puts "trunk $net at x = [dict get $trunks $net]" }
     }
 
     # tracks of each channel
@@ -363,47 +462,68 @@ proc periphery::build {rows external ports pairs cap top} {
             }
             lappend spans [list $net $left $right]
         }
-        lappend layouts [list $spans {*}[pack_tracks $spans]]
-        puts "channel [expr {[llength $layouts] - 1}]: [lindex $layouts end 2] tracks" 
+
+        # drops of the two rows that would meet: n-row below, p-row above
+        set constraints {}
+        foreach lower $terminals {
+            lassign $lower lower_net lower_x lower_entry lower_position lower_row
+            if {$lower_row < 0 || $lower_row % 2} { continue }
+            foreach upper $terminals {
+                lassign $upper upper_net upper_x upper_entry upper_position upper_row
+                if {$upper_row < 0 || $upper_row % 2 == 0 || $upper_net eq $lower_net} { continue }
+                if {abs($upper_x - $lower_x) < $pitch - 0.001} { lappend constraints [list $lower_net $upper_net] }
+            }
+        }
+        lappend layouts [list $spans {*}[pack_tracks $spans [lsort -unique $constraints] $pairs]]
     }
 
-    # heights from the bottom up, then shifted so the last channel ends at top
-    set bases {}
+    # heights from the bottom up: n-row, channel, p-row, gap; then shifted so that
+    # the array's channel ends at top
+    set frames {}
     set track_base {}
     set y 0.0
-    foreach entries $placed layout [lrange $layouts 0 end-1] {
-        lappend bases $y
-        set first [expr {$y + [row_extent $entries] + 0.40}]
-        lappend track_base $first
-        set count [lindex $layout 2]
-        set y [expr {$count > 0 ? $first + ($count - 1) * $track_pitch + 0.40 : $first + 0.30}]
+    set index 0
+    foreach entries $placed {
+        set extent [row_extent $entries]
+        if {$index % 2 == 0} {
+            lappend frames [list $y 1]
+            set first [expr {$y + $extent + 0.40}]
+            lappend track_base $first
+            set count [lindex $layouts [expr {$index / 2}] 2]
+            set y [expr {$first + max($count - 1, 0) * $track_pitch + 0.40}]
+        } else {
+            set y [expr {$y + $extent}]
+            lappend frames [list $y -1]
+            set y [expr {$y + 0.35}]
+        }
+        incr index
     }
+    if {[llength $placed] % 2} { set y [expr {$y - 0.40}] }
     set first [expr {$y + 0.40}]
     lappend track_base $first
-    set count [lindex [lindex $layouts end] 2]
+    set count [lindex $layouts end 2]
     set height [expr {$first + max($count - 1, 0) * $track_pitch + 0.40}]
     set shift [expr {$top - $height}]
-    set bottom [expr {$shift - 0.50}]
 
     # rows
     set left_edge 0.0
     set right_edge 0.0
-    foreach row $rows entries $placed base $bases {
+    foreach row $rows entries $placed row_frame $frames {
         lassign $row kind bulk items
-        set base [expr {$base + $shift}]
-        set well_left 1e9
-        set well_right -1e9
-        set well_low 1e9
-        set well_high -1e9
+        lassign $row_frame origin sign
+        frame [expr {$origin + $shift}] $sign
+        set well {1e9 -1e9 1e9 -1e9}
         foreach entry $entries {
-            lassign [paint_device $kind $entry $base] low high
+            lassign [paint_device $kind $entry 0.0] low high
             set x [lindex $entry 1]
             set width [expr {[lindex $entry 0] eq "tap" ? 0 : 2 * [gate_step [dict get $devices [lindex $entry 0] l]]}]
-            set well_left [expr {min($well_left, $x - 0.15)}]
-            set well_right [expr {max($well_right, $x + $width + 0.15)}]
-            set well_low [expr {min($well_low, $low)}]
-            set well_high [expr {max($well_high, $high)}]
+            lassign [lsort -real [list [y $low] [y $high]]] low high
+            lassign $well well_left well_right well_low well_high
+            set well [list [expr {min($well_left, $x - 0.20)}] [expr {max($well_right, $x + $width + 0.20)}] \
+                [expr {min($well_low, $low)}] [expr {max($well_high, $high)}]]
         }
+        lassign $well well_left well_right well_low well_high
+        frame 0.0 1
         if {$kind eq "pmos"} {
             rect nwell [expr {$well_left - 0.31}] [expr {$well_low - 0.31}] [expr {$well_right + 0.31}] [expr {$well_high + 0.31}]
         }
@@ -412,8 +532,9 @@ proc periphery::build {rows external ports pairs cap top} {
     }
 
     # channels: drops, tracks and vias
+    frame 0.0 1
     set track_y {}
-    set index 0
+    set label_at {}
     foreach terminals $channels layout $layouts first $track_base {
         lassign $layout spans assigned count
         set first [expr {$first + $shift}]
@@ -421,11 +542,12 @@ proc periphery::build {rows external ports pairs cap top} {
             lassign $span net left right
             set y [expr {$first + [dict get $assigned $net] * $track_pitch}]
             dict lappend track_y $net $y
+            if {![dict exists $label_at $net]} { dict set label_at $net [list [expr {($left + $right) / 2.0}] $y] }
             rect metal3 $left [expr {$y - 0.10}] $right [expr {$y + 0.10}]
             if {[dict exists $trunks $net]} { square via3 [dict get $trunks $net] $y 0.20 }
         }
         foreach terminal $terminals {
-            lassign $terminal net x entry position
+            lassign $terminal net x entry position row_index
             set y [expr {$first + [dict get $assigned $net] * $track_pitch}]
             if {$entry eq "array"} {
                 # a Metal3 line of the array turns to Metal2 above the tracks
@@ -440,30 +562,34 @@ proc periphery::build {rows external ports pairs cap top} {
                 dict set cap_pins $position [list $x $y]
                 square via3 $x $y 0.20
             } else {
-                set start [drop_start $entry $position [expr {[lindex $bases $index] + $shift}]]
-                rect metal2 [expr {$x - 0.10}] [expr {$start - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+                lassign [lindex $frames $row_index] origin sign
+                set start [expr {$origin + $shift + $sign * [drop_start $entry $position 0.0]}]
+                lassign [lsort -real [list $start $y]] low high
+                rect metal2 [expr {$x - 0.10}] [expr {$low - 0.145}] [expr {$x + 0.10}] [expr {$high + 0.145}]
                 square via2 $x $y 0.20
             }
         }
-        incr index
     }
 
-    # trunks, with the ports labelled at the bottom edge
+    # trunks
     foreach net [dict keys $trunks] {
         set x [dict get $trunks $net]
         set ys [dict get $track_y $net]
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-        if {[lsearch -exact $ports $net] >= 0} {
-            set low $bottom
-            box values [snap [expr {$x - 0.10}]]um [snap $low]um [snap [expr {$x + 0.10}]]um [snap [expr {$low + 0.20}]]um
-            paint metal4
-            label $net c metal4
-        }
         rect metal4 [expr {$x - 0.10}] $low [expr {$x + 0.10}] $high
     }
 
-    # MIM capacitor above its channel: top plate on TopMetal1 out to a via stack
+    # ports on their lowest track, where a row of columns would run them across
+    foreach net $ports {
+        if {![dict exists $label_at $net]} { error "port $net has no track" }
+        lassign [dict get $label_at $net] x y
+        box values [snap [expr {$x - 0.10}]]um [snap [expr {$y - 0.10}]]um [snap [expr {$x + 0.10}]]um [snap [expr {$y + 0.10}]]um
+        label $net c metal3
+    }
+
+    # MIM capacitor above its channel: top plate on TopMetal1 out to a via stack,
+    # bottom plate through a tab below the plate (no via may touch the plate, MIM.i)
     set cap_bottom [expr {[lindex $track_base $cap_channel] + $shift + ([lindex $layouts $cap_channel 2] - 1) * $track_pitch + 1.60}]
     set x0 $cap_left
     set y0 $cap_bottom
@@ -476,8 +602,6 @@ proc periphery::build {rows external ports pairs cap top} {
     square via5 $top_x $via_y 0.62
     square metal5 $top_x $via_y 0.62
     square via4 $top_x $via_y 0.20
-
-    # the bottom plate takes its via on a tab below the plate
     rect metal5 [expr {$bottom_x - 0.30}] [expr {$y0 - 1.0}] [expr {$bottom_x + 0.30}] $y0
     square via4 $bottom_x [expr {$y0 - 0.70}] 0.20
     foreach {position pin_y} [list 0 [expr {$y0 - 0.70}] 1 $via_y] {
@@ -485,5 +609,5 @@ proc periphery::build {rows external ports pairs cap top} {
         rect metal4 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$pin_y + 0.145}]
     }
 
-    return [list $left_edge $bottom $right_edge $top]
+    return [list $left_edge $shift $right_edge $top]
 }

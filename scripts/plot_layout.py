@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw a GDS into a PNG with the kit's layer colours (doc/column_layout.png)."""
+"""Draw a GDS into a PNG with the kit's layer colours (writes doc/column_layout.png)."""
 import argparse
 import os
 import sys

@@ -25,8 +25,4 @@ xheader AST HOLD HOLDB VDDC VDD VDDP VSS header
 xprech BL BLB PCHB WEN D VDD VDDP VSS prech_write
 xsense BL BLB SAE HOLD HOLDB Q VDD VDDP VDDL VSS sense_amp
 
-* wire estimates until layout
-xwbl BL VSS cparasitic c=9f
-xwblb BLB VSS cparasitic c=9f
-xwvddc VDDC VSS cparasitic c=10f
 .ends column

@@ -240,3 +240,43 @@ device count (about 3,350 PSP devices at about 6 us each). In the CI run, with e
 once, the eleven pattern runs took 885 to 1,304 CPU s, so the cap is still missed, and the whole
 CI took 252 CPU minutes and 33 minutes of wall time against 180 and 30. This stays in the
 pending list.
+
+## First extracted column: read access 4.35 ns
+
+The first drawn periphery put every device row in its own channel and ran each port down to
+the bottom edge on Metal4. Extracted, the sense amplifier's inner nodes carried 10 to 21 fF of
+wiring each (ql 21 fF, sl 19 fF, na 14 fF), against a few fF in the schematic, and SAE to Q
+took 2.32 ns in the macro (access, ss, 1.08 V, 85 C): read access 4.35 ns against 3.2. Three
+layout changes took SAE to Q in the column bench (ss, 1.08 V, -40 C) from 1,621 to 1,251 ps:
+each n-row now shares its channel with the p-row above it, ports are labelled on their own
+track instead of running to the edge, and the two halves of each differential pair take
+mirror-image trunks with free slots around them and never run on neighbouring tracks. A wider
+track pitch (0.62 um) made it worse (1,341 ps), because the drops and trunks grew longer.
+
+The sense amplifier's output path was then sized for the drawn wiring: the output inverters'
+PMOS from 0.8 to 1.6 um (VDDP, off in sleep), the shifter PMOS from 0.3/0.3 to 0.7/0.3, and the
+Q pull-down from 0.3 to 0.8 um. Read access came to 3.184 ns at 85 C and 3.154 ns at -40 C
+(access, ss, 1.08 V). Stronger shifter PMOS were faster but failed elsewhere: 1.0/0.3 no longer
+lost to the set devices at VDD 0.90 V against VDDL 1.32 V (column bench, ss), and 0.5/0.13 added
+about 3 nA of VDDL leakage a column (periphery leakage run, ff, 85 C). Wider set devices and
+foot (MSZ, MSO 1.2 um, MEL 2.0 um) slowed the read, because zero and one carry their gates.
+
+## Operating point at ss, -40 C failed with the extracted column
+
+With the extracted column the write bench's operating point failed at ss, -40 C, 0.90 V (gmin
+and source stepping, then a transient operating point with NaN), while tt and ss at 27 C
+converged, and later the access bench's failed at ss, 1.08 V, -40 C after small sizing changes.
+The same write run with the capacitors taken out of the extracted netlist converged, so the
+couplings change the numerical path to an operating point that is hard to find, not the
+circuit's DC solution. The nodes left free were bistable ones: the VDDL shifters behind the
+output latches, and the bitline pairs, which the keepers hold as latches while the precharge
+is off. The macro benches now preset the shifters together with the output latches, and the
+write and access benches also preset the bitlines and column supplies at VDD. Option changes
+(gminsteps, itl1, gmin, rshunt, the sparse solver) did not help.
+
+## A planted layout fault that LVS could not see
+
+The first layout fault exchanged BL and BLB where the array meets the periphery. LVS passed
+it, because the bitcell is symmetric: the exchanged column is the same circuit with q and qb
+renamed in every cell. It was replaced by a slip that changes the circuit, the array's VSS and
+VDD lines typed in with their x positions exchanged, which shorts the supplies and fails LVS.
