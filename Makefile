@@ -31,10 +31,6 @@ build/layout/column.gds: layout/column.tcl layout/periphery.tcl layout/bitcell.t
 build/cells/column.spice: spice/column.sp $(COLUMN_LEAVES:%=build/cells/%.spice)
 	cat $(COLUMN_LEAVES:%=build/cells/%.spice) spice/column.sp > $@
 
-# the committed picture of the column, drawn from the built layout
-doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py $(VENV)/bin/python
-	$(VENV)/bin/python scripts/plot_layout.py $< $@ --width 500 --height 1700
-
 rtl: build/rtl/player.vvp
 
 # one image serves every sequence, which a bench names with the +sequence: plusarg
@@ -51,6 +47,10 @@ VENV := build/venv
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest klayout
+
+# the committed picture of the column, drawn from the built layout
+doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py $(VENV)/bin/python
+	$(VENV)/bin/python scripts/plot_layout.py $< $@ --width 500 --height 1700
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests

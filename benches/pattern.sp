@@ -1,20 +1,26 @@
 * pattern: checkerboard and inverse with row-change hazards, controller co-simulated
 
-.param period = 8n
+* The low range runs at a 10 ns clock: at ss, 0.90 V the extracted column's read leaves
+* too short a precharge window at 8 ns (see Design failures).
+.param period = {vdd < 1.04 ? 10n : 8n}
 .param first_edge = 10n
 .model controller_cosim d_cosim simulation="ivlng" delay={cosim_delay}
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/pattern.seq"]
 .include $ROOT/benches/macro.inc
 
-* awake, every cell at 0
+* awake, every cell at 0, bitlines precharged
 .ic v(xdut.vddp)={vdd}
 .include $ROOT/benches/cells_zero_awake.inc
+.include $ROOT/benches/bitlines_high.inc
+
+* 67 cycles after the first edge
+.csparam tstop={first_edge + 67*period}
 
 .control
 * The pattern only counts bits, so it runs at a looser reltol than the timing benches. This
 * takes about a fifth off its iterations (see Recorded runs, cost of a macro run).
 option reltol=4e-3
-tran 0.5n 546n 0 250p
+tran 0.5n $&tstop 0 250p
 rusage all
 meas tran vddp_min min v(xdut.vddp) from=10n
 echo "vddp_min_v = $&vddp_min"

@@ -2,7 +2,9 @@
 .include $ROOT/spice/column.sp
 
 .param lowrange = {vdd < 1.04 ? 1 : 0}
-.param period = 5n
+* The low range runs at a 10 ns cycle, as the pattern does: at 5 ns the drawn bitlines were
+* not back at VDD before the next read at ss, 0.90 V.
+.param period = {vdd < 1.04 ? 10n : 5n}
 .param first = 1n
 .param edge = 50p
 .param dv = 0
@@ -36,22 +38,22 @@ xbdwl dwl dwl_in vdd 0 sg13g2_buf_4
 xwdwl dwl 0 cparasitic c=12f
 
 * one read per row, row k in cycle k
-vwl0 wl0_in 0 pulse 0 {vdd} {first+0*period+0.1n} {edge} {edge} 2.4n 100n
-vwl1 wl1_in 0 pulse 0 {vdd} {first+1*period+0.1n} {edge} {edge} 2.4n 100n
-vwl2 wl2_in 0 pulse 0 {vdd} {first+2*period+0.1n} {edge} {edge} 2.4n 100n
-vwl3 wl3_in 0 pulse 0 {vdd} {first+3*period+0.1n} {edge} {edge} 2.4n 100n
-vwl4 wl4_in 0 pulse 0 {vdd} {first+4*period+0.1n} {edge} {edge} 2.4n 100n
-vwl5 wl5_in 0 pulse 0 {vdd} {first+5*period+0.1n} {edge} {edge} 2.4n 100n
-vwl6 wl6_in 0 pulse 0 {vdd} {first+6*period+0.1n} {edge} {edge} 2.4n 100n
-vwl7 wl7_in 0 pulse 0 {vdd} {first+7*period+0.1n} {edge} {edge} 2.4n 100n
-vwl8 wl8_in 0 pulse 0 {vdd} {first+8*period+0.1n} {edge} {edge} 2.4n 100n
-vwl9 wl9_in 0 pulse 0 {vdd} {first+9*period+0.1n} {edge} {edge} 2.4n 100n
-vwl10 wl10_in 0 pulse 0 {vdd} {first+10*period+0.1n} {edge} {edge} 2.4n 100n
-vwl11 wl11_in 0 pulse 0 {vdd} {first+11*period+0.1n} {edge} {edge} 2.4n 100n
-vwl12 wl12_in 0 pulse 0 {vdd} {first+12*period+0.1n} {edge} {edge} 2.4n 100n
-vwl13 wl13_in 0 pulse 0 {vdd} {first+13*period+0.1n} {edge} {edge} 2.4n 100n
-vwl14 wl14_in 0 pulse 0 {vdd} {first+14*period+0.1n} {edge} {edge} 2.4n 100n
-vwl15 wl15_in 0 pulse 0 {vdd} {first+15*period+0.1n} {edge} {edge} 2.4n 100n
+vwl0 wl0_in 0 pulse 0 {vdd} {first+0*period+0.1n} {edge} {edge} 2.4n 1u
+vwl1 wl1_in 0 pulse 0 {vdd} {first+1*period+0.1n} {edge} {edge} 2.4n 1u
+vwl2 wl2_in 0 pulse 0 {vdd} {first+2*period+0.1n} {edge} {edge} 2.4n 1u
+vwl3 wl3_in 0 pulse 0 {vdd} {first+3*period+0.1n} {edge} {edge} 2.4n 1u
+vwl4 wl4_in 0 pulse 0 {vdd} {first+4*period+0.1n} {edge} {edge} 2.4n 1u
+vwl5 wl5_in 0 pulse 0 {vdd} {first+5*period+0.1n} {edge} {edge} 2.4n 1u
+vwl6 wl6_in 0 pulse 0 {vdd} {first+6*period+0.1n} {edge} {edge} 2.4n 1u
+vwl7 wl7_in 0 pulse 0 {vdd} {first+7*period+0.1n} {edge} {edge} 2.4n 1u
+vwl8 wl8_in 0 pulse 0 {vdd} {first+8*period+0.1n} {edge} {edge} 2.4n 1u
+vwl9 wl9_in 0 pulse 0 {vdd} {first+9*period+0.1n} {edge} {edge} 2.4n 1u
+vwl10 wl10_in 0 pulse 0 {vdd} {first+10*period+0.1n} {edge} {edge} 2.4n 1u
+vwl11 wl11_in 0 pulse 0 {vdd} {first+11*period+0.1n} {edge} {edge} 2.4n 1u
+vwl12 wl12_in 0 pulse 0 {vdd} {first+12*period+0.1n} {edge} {edge} 2.4n 1u
+vwl13 wl13_in 0 pulse 0 {vdd} {first+13*period+0.1n} {edge} {edge} 2.4n 1u
+vwl14 wl14_in 0 pulse 0 {vdd} {first+14*period+0.1n} {edge} {edge} 2.4n 1u
+vwl15 wl15_in 0 pulse 0 {vdd} {first+15*period+0.1n} {edge} {edge} 2.4n 1u
 xbwl0 wl0 wl0_in vdd 0 sg13g2_buf_4
 xbwl1 wl1 wl1_in vdd 0 sg13g2_buf_4
 xbwl2 wl2 wl2_in vdd 0 sg13g2_buf_4

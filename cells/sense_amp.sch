@@ -192,9 +192,11 @@ N 650 910 650 960 {lab=VSS}
 N 640 960 650 960 {lab=VSS}
 C {lab_pin.sym} 650 960 0 1 {name=l87 lab=VSS}
 T {shifter to VDDL, PMOS 0.7/0.3 raises na over its drawn wiring,
-and is still weak enough to lose to the set devices at VDD 0.9 V
-against VDDL 1.32 V (1.0/0.3 no longer is at ss); the static
-NMOS 0.3/0.13 restore Q from the latch after VDDL returns} -120 1045 0 0 0.2 0.2 {}
+and still loses to the set devices at VDD 0.9 V against VDDL 1.32 V
+(1.0/0.3 no longer does at ss); the static NMOS 0.5/0.13 restore Q
+from the latch after VDDL returns; with 0.3 um static NMOS and
+1.5 um set devices one mismatch sample of 30 kept Q from flipping
+(sense bench, ss, 0.90 V)} -120 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1080 0 1 {name=MSPB l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 430 1050 430 1030 {lab=VDDL}
 N 430 1080 420 1080 {lab=VDDL}
@@ -216,12 +218,13 @@ N 430 1110 430 1150 {lab=nb}
 N 430 1150 430 1200 {lab=nb}
 N 850 1110 850 1130 {lab=na}
 N 850 1130 850 1200 {lab=na}
-T {shifter set devices 1.5/0.13 take Q straight from the SA over one
-SAE foot 2.5/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V} -130 1265 0 0 0.2 0.2 {}
+T {shifter set devices 2.0/0.13 take Q straight from the SA over one
+SAE foot 3.5/0.13, strong enough for VDD 0.9 V against VDDL 1.32 V
+and the 0.7/0.3 shifter PMOS} -130 1265 0 0 0.2 0.2 {}
 N 300 800 300 1280 {lab=zero}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1280 0 0 {name=MFB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1280 0 0 {name=MFB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1280 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1280 0 1 {name=MSNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1280 0 1 {name=MSNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 1280 0 1 {name=l114 lab=qlb}
 N 520 1310 520 1330 {lab=VSS}
 N 520 1280 510 1280 {lab=VSS}
@@ -233,7 +236,7 @@ N 520 1250 520 1200 {lab=nb}
 N 340 1200 430 1200 {lab=nb}
 N 430 1200 520 1200 {lab=nb}
 C {lab_wire.sym} 385 1200 0 0 {name=l93 lab=nb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1280 0 0 {name=MSNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1280 0 0 {name=MSNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1280 0 0 {name=l110 lab=ql}
 N 760 1310 760 1330 {lab=VSS}
 N 760 1280 770 1280 {lab=VSS}
@@ -241,7 +244,7 @@ N 770 1280 770 1330 {lab=VSS}
 N 760 1330 770 1330 {lab=VSS}
 C {lab_pin.sym} 770 1330 0 1 {name=l111 lab=VSS}
 N 980 800 980 1280 {lab=one}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1280 0 1 {name=MFA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1280 0 1 {name=MFA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1280 0 0 {name=l92 lab=VSS}
 N 760 1250 760 1200 {lab=na}
 N 940 1250 940 1200 {lab=na}
@@ -253,7 +256,7 @@ N 940 1310 940 1360 {lab=sets}
 N 340 1360 640 1360 {lab=sets}
 N 640 1360 940 1360 {lab=sets}
 C {lab_wire.sym} 490 1360 0 0 {name=l91 lab=sets}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1390 0 0 {name=MES l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1390 0 0 {name=MES l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 1390 0 0 {name=l98 lab=SAE}
 N 640 1420 640 1440 {lab=VSS}
 N 640 1390 650 1390 {lab=VSS}

@@ -125,6 +125,49 @@ latch sees sleep_req low, raises ready at the next rising edge, and accepts an a
 rising edge where ready was already high. So the macro has at least a whole period to wake. The
 controller leaves reset asleep.
 
+## Column layout
+
+![Column layout](doc/column_layout.png)
+
+The drawn core is one column, built by `make layout` from layout/column.tcl in Magic and painted
+flat into one cell, `column`. The 16 bitcells sit at the top as mirrored pairs that share their
+bitline contacts, and neighbouring pairs share the VSS and VDDC contact row. A tie row with a
+substrate tie and an n-well tie closes the array at each end (layout/bitcell.tcl). BL and BLB
+run on Metal2 at x = -1.12 and +1.12 um, VDDC on Metal2 on the column's axis, and each wordline
+on a Metal1 strap labelled at the array's left edge.
+
+The periphery below the array (layout/periphery.tcl) holds the sense amplifier, precharge and
+write driver, and header, from the bottom up. Every device is drawn as its own active area with
+a contact column on each side and its gate contact at the row's outer edge, and it takes its W
+and L from the built schematic netlist, so a size changed in a schematic reaches the layout at
+the next build. Which device sits where is a table in column.tcl. Each n-row faces up and the
+p-row above it faces down into the channel they share: every terminal drops on Metal2 to a
+Metal3 track there, and a net that reaches more than one channel runs on a Metal4 trunk. The
+sense amplifier's input pair, latch and reset devices are placed mirror-symmetric about the
+column's axis. The trunks of each differential pair (BL and BLB, sl and slb, zero and one, ql and
+qlb, na and nb) are mirror images with free slots beside them, and the two halves of a pair never
+run on neighbouring tracks. The assist capacitor (2.9 by 2.9 um MIM) sits on Metal5 and
+TopMetal1 above the header rows. The control ports are labelled on their Metal3 tracks, where a
+row of columns would run them across.
+
+| Figure | Value |
+|---|---|
+| Bitcell | 3.80 x 1.76 um (6.69 um2) |
+| Array with its tie rows | 3.80 x 30.56 um |
+| Periphery | 13.38 x 51.8 um |
+| Column | 1,114.6 um2 (signoff's lvs figure) |
+| Extracted wiring, whole column | 247 fF |
+| Extracted wiring of BL, BLB, VDDC | 22.9, 20.7, 13.0 fF |
+
+The periphery is wider than the cells' pitch. A 16-column array needs it folded to 3.80 um or
+shared between columns, which the single drawn column does not show.
+
+signoff/column.toml signs the column off alone: DRC with zero markers in the kit's KLayout
+deck, LVS against the four schematics, capacitance extraction, and one functional row
+(`column_function`, write and read back both values in rows 3 and 12 at tt, ss and ff, with kit
+buffers on the controls). Its planted fault exchanges the array's VSS and VDD lines where they
+meet the periphery and must fail LVS. In signoff/bitline.toml the column has its layout key, so
+every bench that holds the array simulates the extracted column in all 16 places.
 ## Ports of sram16x16
 
 | Port | Direction | Supply | Function |
@@ -171,9 +214,9 @@ settings that were tried.
 
 The project needs these tools on PATH, as installed on the design machines: `signoff` (the
 sign-off command), ngspice 45 with XSPICE and its Icarus bridge (d_cosim, `ivlng`), xschem,
-Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3.11 with venv. The IHP SG13G2
-kit must be under `$PDK_ROOT/ihp-sg13g2`. numpy, scipy and pytest come from PyPI into
-`build/venv`.
+Magic 8.3, Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3.11 with venv. The IHP
+SG13G2 kit must be under `$PDK_ROOT/ihp-sg13g2`, with its Magic technology files. numpy, scipy,
+pytest and klayout come from PyPI into `build/venv`.
 
 Two commands do all the set-up:
 
@@ -181,8 +224,8 @@ Two commands do all the set-up:
     make test       # runs the measurement scripts' tests (the command that .ci/run calls)
 
 `signoff sim signoff/bitline.toml BENCH --corner tt` runs one bench while designing.
-`.ci/run` builds everything, runs the tests and then `signoff run` on every configuration in
-signoff/. The recorded runs outside CI have their own targets, and their figures are kept in the
+`.ci/run` builds everything (netlists, the controller and the column layout), runs the tests
+and the layout rule check, and then `signoff run` on every configuration in signoff/. The recorded runs outside CI have their own targets, and their figures are kept in the
 Recorded runs document under doc/:
 
 | Target | Run |
@@ -194,12 +237,7 @@ Recorded runs document under doc/:
 | `make write-loads` | the assisted write with the cap corner low and the wires 20% high |
 | `make crossings` | write, wake and sense at the supply crossings and the write at the opposite cap corners |
 | `make samples` | 300-sample SNM, sensing and write runs with a second seed |
-
-`make layout-rules` runs our own check of two layout rules on the drawn column
-(build/layout/column.gds, top cell `column`). It measures LU.b, where every part of an N+ area
-outside NWell must lie within 20 um of a contacted P+ substrate tie, and the spacing beside wide
-lines on Metal1 to Metal5 and TopMetal2. It prints each rule's violation count with their places
-in um and fails on any violation or when the layout is missing. CI does not run it yet.
+| `make doc/column_layout.png` | the layout picture above, from the built column |
 
 ## Sign-off
 

@@ -258,8 +258,17 @@ PMOS from 0.8 to 1.6 um (VDDP, off in sleep), the shifter PMOS from 0.3/0.3 to 0
 Q pull-down from 0.3 to 0.8 um. Read access came to 3.184 ns at 85 C and 3.154 ns at -40 C
 (access, ss, 1.08 V). Stronger shifter PMOS were faster but failed elsewhere: 1.0/0.3 no longer
 lost to the set devices at VDD 0.90 V against VDDL 1.32 V (column bench, ss), and 0.5/0.13 added
-about 3 nA of VDDL leakage a column (periphery leakage run, ff, 85 C). Wider set devices and
-foot (MSZ, MSO 1.2 um, MEL 2.0 um) slowed the read, because zero and one carry their gates.
+about 3 nA of VDDL leakage a column (periphery leakage run, ff, 85 C). Wider output-latch set
+devices and foot (MSZ, MSO 1.2 um, MEL 2.0 um) slowed the read, because zero and one carry their
+gates. The Recorded runs document has every step.
+
+With the 0.7/0.3 shifter PMOS, one sample of 30 in the sense bench (ss, 0.90 V) never flipped Q
+although its split at SAE was 208 mV: the static NMOS (0.3 um) and the set devices (1.5 um)
+lost to the PMOS in that draw. Static NMOS of 0.5 um, set devices of 2.0 um and a 3.5 um foot
+read all 30 samples right, and cost read access again: 3.259 ns at 85 C. This is the third
+recorded attempt on read access with the drawn column, which stays in signoff/pending with
+that figure. The next step is a periphery drawn tighter than the row router does it, since
+each sense amplifier node now carries 10 to 16 fF of wiring against a few fF of gates.
 
 ## Operating point at ss, -40 C failed with the extracted column
 
@@ -280,3 +289,24 @@ The first layout fault exchanged BL and BLB where the array meets the periphery.
 it, because the bitcell is symmetric: the exchanged column is the same circuit with q and qb
 renamed in every cell. It was replaced by a slip that changes the circuit, the array's VSS and
 VDD lines typed in with their x positions exchanged, which shorts the supplies and fails LVS.
+
+## Low-range reads at an 8 ns clock with the drawn column
+
+The pattern run at ss, 0.90 V, -40 C read 256 bits wrong on the extracted column: every read
+returned the first read's word. The wordline rose 2 ns after the clock edge and fell only after
+the falling edge, so the precharge came back 0.6 ns into the next cycle and was on for 1.2 ns,
+which left the drawn bitlines (about 35 fF with the cells) at 0.6 to 0.8 V, and the sense
+amplifier's low side at 0.3 V, when the next read started. The sense bench at its 5 ns cycle
+showed the same at ss, 0.90 V (weakest split 58 to 62 mV at mean minus three sigma). Both now
+run the low range at a 10 ns cycle. In the sense bench the wordlines repeat every 1 us instead
+of every 100 ns, because at a 10 ns cycle row 0's wordline came back with row 10's.
+
+## Supply current with the drawn column
+
+The supply bench (tt, 1.2 V, alternating read and write at 50 MHz) drew 207.1 uA on the
+extracted column against 130, after 113.3 uA on the schematic with estimated wire loads. The
+column bench shows where: one column draws 1.62 pC from VDD, 0.51 pC from VDDP and 0.17 pC from
+VDDL in two writes and two reads, against 1.11, 0.30 and 0.08 pC with no wiring, and the sizes
+changed for speed account for little of it. The drawn periphery carries about 247 fF of wiring
+a column, where the plan's budget assumed the estimates (bitlines 9 fF, control lines 12 fF for
+the whole row). The row stays in signoff/pending until the periphery is drawn tighter.

@@ -162,3 +162,61 @@ wordline or header gate moving more than 3.3% of VDD before HOLD released, and e
 read right with its offset search inside its bounds. Two figures miss the plan: VDDP droops 160
 to 172 mV in the write at VDD 1.32 V (the plan allows 100 mV), and at fs HOLD released 2.03 ns
 after SLEEPB, just before VDDP reached 90% of VDD (2.06 ns). Both stand in the pending list.
+
+## Drawn column
+
+Runs made while the column was drawn, each by `signoff sim` at one corner, on the extracted
+column unless marked. The column bench (benches/column.sp) is the column alone with kit buffers
+on its controls, run here with extra measures of the sense amplifier's inner nodes.
+
+Wiring that the extraction puts on the column's nets, in fF (signoff extract):
+
+| Layout | BL | BLB | VDDC | SAE | sl | slb | ql | zero | na |
+|---|---|---|---|---|---|---|---|---|---|
+| Array alone (Magic extraction of the 16 cells) | 8.0 | 8.0 | 8.0 | | | | | | |
+| First periphery: one channel a row, ports run to the bottom edge | 25.4 | 26.7 | 14.4 | 23.2 | 19.0 | 15.5 | 21.4 | 14.2 | 14.1 |
+| Shared channels, ports on their tracks, pairs apart | 22.4 | 20.2 | 13.0 | 15.1 | 15.4 | 14.2 | 12.4 | 10.8 | 9.8 |
+| Same, track pitch 0.62 um | 23.6 | 20.9 | 13.2 | 15.8 | 17.6 | 16.1 | 13.5 | 10.1 | 10.8 |
+| Header at the bottom, prech_write under the array | 21.1 | 19.5 | 17.7 | 18.4 | 15.6 | 14.5 | 13.2 | 11.1 | 9.8 |
+
+The header stays at the top, next to the array, because moving it down cost more on SAE and
+VDDC than it saved on the bitlines.
+
+SAE to Q in the column bench (ss, 1.08 V, -40 C), Q falling: 439 ps on the schematic, 1,621 ps
+on the first periphery, 1,251 ps with shared channels. Sizes tried on the last layout:
+
+| Sense amplifier sizes | SAE to Q | Column bench at VDD 0.90 V, VDDL 1.32 V, ss | VDDL leakage a column, ff, 85 C |
+|---|---|---|---|
+| As before the layout | 1,251 ps | works | 2.74 nA |
+| Output inverter PMOS 1.6, Q pull-down 0.6 | 1,100 ps | works | 3.26 nA |
+| same, shifter PMOS 0.5/0.3 | 875 ps | works | 3.38 nA |
+| same, shifter PMOS 0.7/0.3 | 774 ps | works (sf and fs too) | 3.50 nA |
+| same, shifter PMOS 1.0/0.3 | 708 ps | Q never flips | 3.67 nA |
+| shifter PMOS 0.5/0.13, static NMOS 0.6, Q pull-down 0.5 | 719 ps | | 5.82 nA |
+
+The macro's access bench (ss, 1.08 V) gave 3.208 ns at 85 C with the shifter PMOS at 0.7/0.3
+and the Q pull-down at 0.6 um, 3.184 ns with the pull-down at 0.8 um, and 3.194 ns once the
+write stacks had grown. With the static NMOS at 0.3 um and the set devices at 1.5 um, one sample
+of 30 in the sense bench (ss, 0.90 V) never flipped Q. Static NMOS 0.5 um, set devices 2.0 um
+and their foot 3.5 um read every sample right and gave 3.259 ns.
+
+Write in the macro (write bench, ss, 0.90 V, -40 C), with the WEN, PCHB and WL5 crossings of
+the assisted write:
+
+| Write stacks (WEN, data) | WEN driver | WEN 50% before WL 50% | Bitline at WL 50% | write_time | unassisted |
+|---|---|---|---|---|---|
+| 1.5 / 2.5 um | 14 um | 210 ps | 0.77 V | 707 ps | 668 ps |
+| 1.5 / 2.5 um | 28 um | 303 ps | 0.55 V | 598 ps | 551 ps |
+| 2.0 / 3.2 um | 28 um | | 0.45 V | 496 ps | 473 ps |
+| 2.5 / 4.0 um | 28 um | 296 ps | 0.38 V | 451 ps | 433 ps |
+| 3.0 / 5.0 um | 28 um | 288 ps | 0.35 V | 431 ps | 422 ps |
+| 3.0 / 5.0 um | 14 um | | 0.84 V | 584 ps | 546 ps |
+
+The 2.5/4.0 stacks with the 28 um WEN driver were kept. The sleep bench (ff, 85 C, 1.32 V) gave
+482.3 nA with them.
+
+Charge that one column draws in the column bench over two writes and two reads (tt, 1.2 V):
+VDD 1.62 pC, VDDP 0.51 pC and VDDL 0.17 pC extracted, against 1.11, 0.30 and 0.08 pC on the
+schematic with no wire loads. The sizes changed above account for little of it (VDDL 0.15 pC
+with the old sense amplifier, VDDP 0.48 pC with the old write stacks), so the extra supply
+current in the macro comes from the drawn wiring.
