@@ -15,11 +15,18 @@
 
 * 67 cycles after the first edge
 .csparam tstop={first_edge + 67*period}
+.csparam lowrange={vdd < 1.04 ? 1 : 0}
 
 .control
-* The pattern only counts bits, so it runs at a looser reltol than the timing benches. This
-* takes about a fifth off its iterations (see Recorded runs, cost of a macro run).
-option reltol=4e-3
+* The pattern only counts bits, so the fast range runs at a looser reltol than the timing
+* benches, which takes about a fifth off its iterations (see Recorded runs, cost of a macro
+* run). The low range keeps 2e-3: at 4e-3 the ss, 0.90 V run stopped on a timestep too small
+* at an input buffer.
+if lowrange > 0.5
+  option reltol=2e-3
+else
+  option reltol=4e-3
+end
 tran 0.5n $&tstop 0 250p
 rusage all
 meas tran vddp_min min v(xdut.vddp) from=10n

@@ -136,18 +136,20 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - WEN and ASTEN start on the first of WLEN and PRE through a three-stage path, 2 um write
        stacks with 2.5 um data devices, cross-coupled bitline keepers on VDDP. The write bench
        is the whole macro with the controller co-simulated
-     - Write bench in the macro: 308.5 ps at ss, 0.90 V, -40 C, 378.9 ps at 0.85 V, VDDC
-       minimum 0.675 V, unassisted 353.4 ps. Row write_time_mismatch on a column bench under the
-       real access control, decoder and sleep header (30 samples): mean plus 3 sigma 388 ps.
-       The bitline (0.55 V) and VDDC (0.865 V) at WL 50% still miss the plan's levels
+     - Write bench in the macro with the extracted column (write stacks 2.5/4.0 um and a 28 um
+       WEN driver for the drawn bitline): 450.7 ps at ss, 0.90 V, -40 C, 576.7 ps at 0.85 V,
+       VDDC minimum 0.634 V, unassisted 440.0 ps. Row write_time_mismatch on a column bench
+       under the real access control, decoder and sleep header (30 samples): mean plus 3 sigma
+       392 ps. The bitline (0.38 V) and VDDC (0.893 V) at WL 50% still miss the plan's levels
    * - 13
      - Sleep leakage misses its limit, mostly in states that need not leak
      - high
      - SA isolation off in sleep, header in its diode state with the assist switches off,
        precharge off with the bitlines at their leakage level, bitline keepers on VDDP
-     - Sleep bench from the settled state at ff, 85 C, 1.32 V (row sleep_leakage): 463.8 nA,
-       VDD 382.0 and VDDL 81.8, over the plan's 430 nA. ``make sleep-split`` splits it by block
-       and supply and adds up to the bench
+     - Sleep bench from the settled state at ff, 85 C, 1.32 V (row sleep_leakage): 463.8 nA on
+       the schematic, 498.2 nA with the extracted column and the devices resized for its
+       wiring, over the plan's 430 nA. ``make sleep-split`` splits it by block and supply and
+       adds up to the bench
    * - 14
      - SAE fired 0.56 ns after the replica trip and the output path took 0.85 ns, so read
        access was 3.07 ns on the schematic
@@ -155,8 +157,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Tapered SAE chain on VDDP with a HOLD clamp, replica precharge and detector reset from
        DWL, Q shifter set straight from the SA
      - Access bench prints each stage of the budget and the split at SAE in both ranges.
-       2.474 ns at ss, 1.08 V, 85 C and 2.433 ns at -40 C. Trip to SAE (0.296 ns) and SAE to
-       Q (0.621 ns) are still over their stage budgets
+       2.474 ns at ss, 1.08 V, 85 C on the schematic. With the extracted column 3.259 ns at
+       85 C and 3.211 ns at -40 C, over the row's 3.2 ns (pending): extraction added 32%, not
+       the 10 to 15% of the plan, because each sense amplifier node carries 10 to 16 fF of
+       drawn wiring (SAE to Q 1.281 ns, trip to SAE 0.414 ns)
    * - 15
      - The first access after wake got only half a clock period
      - medium

@@ -9,9 +9,9 @@ lose the fight against the write driver. A sleep mode gates the periphery off an
 data. A SystemVerilog controller on the chip's 1.2 V logic supply orders every access.
 
 Every block is on transistors, and the binding rows are measured in the whole macro with the
-controller co-simulated, at every corner that they name. The column is not drawn yet, and the
-model, the controller's own bench and flow and the datasheet are still to come (see
-[Open items](#open-items)).
+controller co-simulated, at every corner that they name. The column is drawn, and every bench
+that holds it simulates its extraction. The model, the controller's own bench and flow and the
+datasheet are still to come (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -45,51 +45,53 @@ model, the controller's own bench and flow and the datasheet are still to come (
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-(verdict SIGNOFF OPEN, 1,995 s of wall time on eight cores), on the schematic netlists with
-estimated wire loads (nothing is extracted yet), at the worst corner and setting that the row
-names. Limits are the specification's. The rows below the line are the project's own.
+(RUNREF), with the drawn column extracted (capacitance only) in all 16 places of the array
+and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
+and setting that the row names. Limits are the specification's. The rows below the line are the
+project's own.
 
-| Row | Limit | Result | Worst run (bench, corner, netlist) | Status |
+| Row | Limit | Result | Worst run (bench, corner) | Status |
 |---|---|---|---|---|
-| pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C, schematic | met |
-| pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
-| half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
-| read_access | 3.2 ns, extracted | 2.474 ns | access, ss 1.08 V 85 C, schematic | met on schematic, extraction pending |
-| read_access_stretch | 2.5 ns | 2.474 ns | access, ss 1.08 V 85 C, schematic | stretch, met on schematic |
-| write_time | 600 ps, extracted | 308.5 ps | write (whole macro), ss 0.90 V -40 C, schematic | met on schematic, extraction pending |
-| write_085_stretch | write succeeds | succeeds (378.9 ps) | write (whole macro), ss 0.85 V -40 C, schematic | stretch, met |
-| read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C, schematic | met |
-| sleep_leakage | 500 nA | 463.8 nA (VDD 382.0, VDDL 81.8) | sleep, ff 1.32 V 85 C, schematic | met |
-| sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C, schematic | met |
-| supply_current | 130 uA | 113.3 uA (VDD 105.5, VDDL 7.8) | supply, tt 1.2 V 27 C, schematic | met |
-| wake_first_read | 50 ns | 43.9 ns from sleep_req | wake, ss 0.90 V -40 C, schematic | met |
-| wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C, schematic | met |
+| pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C | met |
+| pattern_corners | 0 bits | PATTERNCORNERS | pattern, all 5 corners at 0.90 V (10 ns clock) and 1.08 V (8 ns) | PATTERNSTATUS |
+| half_select | 0 cells | HALFSELECT | pattern, all 5 corners at 0.90 and 1.08 V | PATTERNSTATUS |
+| read_access | 3.2 ns, extracted | 3.259 ns (3.211 at -40 C) | access, ss 1.08 V 85 C | missed, pending |
+| read_access_stretch | 2.5 ns | 3.259 ns | access, ss 1.08 V 85 C | stretch, missed |
+| write_time | 600 ps, extracted | 450.7 ps | write (whole macro), ss 0.90 V -40 C | met |
+| write_085_stretch | write succeeds | succeeds (576.7 ps) | write (whole macro), ss 0.85 V -40 C | stretch, met |
+| read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C | met |
+| sleep_leakage | 500 nA | 498.2 nA | sleep, ff 1.32 V 85 C | met |
+| sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C | met |
+| supply_current | 130 uA | 211.6 uA | supply, tt 1.2 V 27 C | missed, pending |
+| wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) | wake, ss 0.90 V -40 C | met |
+| wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
 | model_write_agreement | 15% | | model not built | pending |
 | logic_bench, logic_reset | 0 | | controller bench not built | pending |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | flow not built | pending |
-| sense_split_weak | 90 mV | 266.5 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C, schematic | met |
-| sa_offset | 15 mV sigma | 7.5 mV | sense, ss 0.90 V -40 C, schematic | met |
-| sense_read_ok | every read right | 30 of 30 samples | sense, ss 0.90 V -40 C, schematic | met |
-| sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C, schematic | met |
-| write_vddc_floor | 0.5 V | 0.675 V | write (whole macro), ss 0.90 V -40 C, schematic | met |
-| write_time_mismatch | 600 ps | 388.2 ps (mean + 3 sigma, 30 samples) | write_mismatch (column under real neighbours), ss 0.90 V -40 C, schematic | met |
-| q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V, schematic | met |
-| wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C, schematic | met |
-| wake_early_move | 10% of VDD | 4.7% | wake from the collapsed state, ss 0.90 V -40 C, schematic | met |
+| sense_split_weak | 90 mV | 145.2 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C | met |
+| sa_offset | 15 mV sigma | 10.0 mV | sense, ss 0.90 V -40 C | met |
+| sense_read_ok | every read right | 30 of 30 samples | sense, ss 0.90 V -40 C | met |
+| sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C | met |
+| write_vddc_floor | 0.5 V | 0.634 V | write (whole macro), ff 0.90 V 85 C | met |
+| write_time_mismatch | 600 ps | 392.4 ps (mean + 3 sigma, 30 samples) | write_mismatch (column under real neighbours), ss 0.90 V -40 C | met |
+| q_hold | 0 bits | QHOLD | pattern, all 5 corners at 0.90 and 1.08 V | PATTERNSTATUS |
+| wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C | met |
+| wake_early_move | 10% of VDD | 4.6% | wake from the collapsed state, ss 0.90 V -40 C | met |
+
+signoff/column.toml signs off the drawn column alone in the same run: SIGNOFF PASS, with DRC
+and LVS clean, its extraction, `column_function` met at tt, ss and ff, and its layout fault
+caught by LVS. `make layout-rules` finds no LU.b or wide-metal violation on it.
 
 Other figures printed by the same run:
 
 | Figure | Value | Run |
 |---|---|---|
-| clock to WLEN at the macro pin | 0.900 ns | access, ss 1.08 V 85 C |
-| read stages against the plan (input, decoder and WL, WL to trip, trip to SAE, SAE to Q) | 0.218, 0.323, 0.131, 0.296, 0.621 ns against 0.20, 0.30, 0.20, 0.20, 0.45 | access, ss 1.08 V 85 C |
-| bitline split at SAE | 356 mV (364 mV at -40 C) | access, ss 1.08 V |
-| unassisted write | 353.4 ps | write, ss 0.90 V -40 C |
-| driven bitline and VDDC at WL 50% | 0.55 V and 0.865 V, against the plan's 0.09 and 0.72 V | write, ss 0.90 V -40 C |
-| VDDP droop in a write | 103.4 mV, over the plan's 100 mV | write, ff 0.90 V |
-| unselected wordline peak | 6.7 mV at most | pattern, ff 1.08 V |
-| VDDP minimum in the pattern | 0.825 V | pattern, ff 0.90 V |
-| VDDP good, bitlines precharged, HOLD released after SLEEPB | 3.87, 3.35, 5.75 ns, then 24.3 ns to the first WLEN | wake, ss 0.90 V -40 C |
+| clock to WLEN at the macro pin | 0.901 ns | access, ss 1.08 V 85 C |
+| read stages against the plan (input, decoder and WL, WL to trip, trip to SAE, SAE to Q) | 0.219, 0.336, 0.106, 0.414, 1.281 ns against 0.20, 0.30, 0.20, 0.20, 0.45 | access, ss 1.08 V 85 C |
+| bitline split at SAE | 229 mV (233 mV at -40 C) | access, ss 1.08 V |
+| unassisted write | 440.0 ps | write, ss 0.90 V -40 C |
+| driven bitline and VDDC at WL 50% | 0.38 V and 0.893 V, against the plan's 0.09 and 0.72 V | write, ss 0.90 V -40 C |
+| VDDP droop in a write | 146.9 mV, over the plan's 100 mV | write, ff 0.90 V |
 
 ## Operation
 
@@ -113,7 +115,9 @@ steps down before the cell fights back.
 
 When the clock falls, WLEN drops. Precharge turns on again, and the input latches reopen, only
 after the dummy wordline is below about 10% of VDD. This keeps a new address or data word from
-reaching the array while the old wordline is still high.
+reaching the array while the old wordline is still high. The benches clock the macro at 8 ns in
+the fast range and at 10 ns in the low range, where at ss and 0.90 V an 8 ns cycle leaves the
+drawn bitlines too little precharge time before the next read.
 
 In sleep (SLEEPB low) the sleep header cuts VDDP and every column sits in its lowest-leakage
 state: precharge off with the bitlines left at their leakage level, the header in its diode

@@ -310,3 +310,11 @@ VDDL in two writes and two reads, against 1.11, 0.30 and 0.08 pC with no wiring,
 changed for speed account for little of it. The drawn periphery carries about 247 fF of wiring
 a column, where the plan's budget assumed the estimates (bitlines 9 fF, control lines 12 fF for
 the whole row). The row stays in signoff/pending until the periphery is drawn tighter.
+
+## Pattern run stopped on a timestep too small
+
+With the extracted column the pattern run at ss, 0.90 V stopped at 243.8 ns on a timestep too
+small at an input buffer of the macro (A0) in the CI run, and an earlier run of the same bench
+stopped at 593.7 ns. The pattern's looser reltol (4e-3) is kept for the fast range only, and
+the low range runs at 2e-3. Without the bitline preset the operating point failed at ff,
+0.90 V as well, so the pattern bench presets the bitlines like the write and access benches.
