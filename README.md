@@ -45,7 +45,7 @@ datasheet are still to come (see [Open items](#open-items)).
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-(RUNREF), with the drawn column extracted (capacitance only) in all 16 places of the array
+(.ci/run on a clean clone of main: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 1,961 s of wall time on eight cores), with the drawn column extracted (capacitance only) in all 16 places of the array
 and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
 and setting that the row names. Limits are the specification's. The rows below the line are the
 project's own.
@@ -53,8 +53,8 @@ project's own.
 | Row | Limit | Result | Worst run (bench, corner) | Status |
 |---|---|---|---|---|
 | pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C | met |
-| pattern_corners | 0 bits | PATTERNCORNERS | pattern, all 5 corners at 0.90 V (10 ns clock) and 1.08 V (8 ns) | PATTERNSTATUS |
-| half_select | 0 cells | HALFSELECT | pattern, all 5 corners at 0.90 and 1.08 V | PATTERNSTATUS |
+| pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 V (10 ns clock) and 1.08 V (8 ns) | met |
+| half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V | met |
 | read_access | 3.2 ns, extracted | 3.259 ns (3.211 at -40 C) | access, ss 1.08 V 85 C | missed, pending |
 | read_access_stretch | 2.5 ns | 3.259 ns | access, ss 1.08 V 85 C | stretch, missed |
 | write_time | 600 ps, extracted | 450.7 ps | write (whole macro), ss 0.90 V -40 C | met |
@@ -74,7 +74,7 @@ project's own.
 | sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C | met |
 | write_vddc_floor | 0.5 V | 0.634 V | write (whole macro), ff 0.90 V 85 C | met |
 | write_time_mismatch | 600 ps | 392.4 ps (mean + 3 sigma, 30 samples) | write_mismatch (column under real neighbours), ss 0.90 V -40 C | met |
-| q_hold | 0 bits | QHOLD | pattern, all 5 corners at 0.90 and 1.08 V | PATTERNSTATUS |
+| q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V | met |
 | wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C | met |
 | wake_early_move | 10% of VDD | 4.6% | wake from the collapsed state, ss 0.90 V -40 C | met |
 
@@ -192,27 +192,27 @@ sleep_req, and gives ready and the macro inputs above.
 ## Run time
 
 CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the last CI run
-(eight runs at once on eight cores, which costs each run about a third more than on a quiet
-machine). Transient benches use KLU at reltol 2e-3, the pattern bench reltol 4e-3.
+(eight runs at once on eight cores). Transient benches use KLU at reltol 2e-3. The pattern bench
+runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns and 2e-3.
 
 | Bench | Runs in CI | CPU time of the longest run | CPU time in all | Plan's cap |
 |---|---|---|---|---|
-| pattern (65 lines at 8 ns) | 11 | 1,304 s (tt 1.08 V) | 11,433 s | 800 s (aim 600) |
-| access (6 lines) | 2 | 226 s | 419 s | 180 s |
-| supply (5 lines at 20 ns) | 1 | 172 s | 172 s | 180 s |
-| sleep (leakage, one wake and 16 reads) | 1 | 369 s | 369 s | 300 s |
-| wake (4 lines at 20 ns) | 2 | 132 s | 242 s | 180 s |
-| write (whole macro, 4 lines) | 6 | 238 s | 899 s | 180 s |
-| write_mismatch (one column, 30 samples) | 30 | 12 s | 279 s | |
-| sense (column and replica, 30 samples) | 30 | 54 s | 1,284 s | |
+| pattern (65 lines) | 11 | 1,100 s (sf 0.90 V) | 10,410 s | 800 s (aim 600) |
+| access (6 lines) | 2 | 160 s | 307 s | 180 s |
+| supply (5 lines at 20 ns) | 1 | 254 s | 254 s | 180 s |
+| sleep (leakage, one wake and 16 reads) | 1 | 329 s | 329 s | 300 s |
+| wake (4 lines at 20 ns) | 2 | 118 s | 197 s | 180 s |
+| write (whole macro, 4 lines) | 6 | 145 s | 779 s | 180 s |
+| write_mismatch (one column, 30 samples) | 30 | 10 s | 274 s | |
+| sense (column and replica, 30 samples) | 30 | 50 s | 1,385 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
+| column (column alone, three corners) | 3 | a few seconds | | |
 
-The whole CI run took 15,100 CPU s (252 minutes) and 1,995 s of wall time. Both are over the
-plan's 180 CPU minutes and 30 minutes of wall time, and the pattern, access, sleep and write
-runs are over their caps. The supply bench presets only the low cell nodes, which let its
-operating point converge in gmin stepping and took it from 461 to 172 s. The tt pattern run
-took 872 s on a quieter machine. The Recorded runs document has the cost of a macro run and the
-settings that were tried.
+The whole CI run took about 13,940 CPU s (232 minutes) and 1,961 s of wall time, over the
+plan's 180 CPU minutes and 30 minutes. Every macro bench now simulates the extracted column,
+and the low-range pattern runs at a 10 ns clock and the tighter reltol, which is where most of
+the time goes. The Recorded runs document has the cost of a macro run and the settings that were
+tried.
 
 ## Using it
 

@@ -220,3 +220,7 @@ VDD 1.62 pC, VDDP 0.51 pC and VDDL 0.17 pC extracted, against 1.11, 0.30 and 0.0
 schematic with no wire loads. The sizes changed above account for little of it (VDDL 0.15 pC
 with the old sense amplifier, VDDP 0.48 pC with the old write stacks), so the extra supply
 current in the macro comes from the drawn wiring.
+
+The pattern at ss with the low range at reltol 2e-3 and the bitlines preset read every bit right
+at 0.90 V (1,081 CPU s) and 1.08 V, where the same bench at 4e-3 had stopped on a timestep too
+small in the CI run. Without the bitline preset the operating point failed at ff, 0.90 V.
