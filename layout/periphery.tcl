@@ -222,7 +222,8 @@ proc periphery::pack_tracks {spans constraints {pairs {}}} {
     return [list $assigned [llength $tracks]]
 }
 
-proc periphery::crossing_cycle {lower upper} {
+# {lower upper} net pairs whose drops, {net x ...} from the n-row and the p-row, would meet
+proc periphery::crossings {lower upper} {
     variable pitch
     set constraints {}
     foreach bottom $lower {
@@ -232,8 +233,12 @@ proc periphery::crossing_cycle {lower upper} {
             }
         }
     }
+    return [lsort -unique $constraints]
+}
+
+proc periphery::crossing_cycle {lower upper} {
     set spans [lmap net [lsort -unique [concat [lmap t $lower {lindex $t 0}] [lmap t $upper {lindex $t 0}]]] {list $net 0 0}]
-    return [catch {pack_tracks $spans [lsort -unique $constraints]}]
+    return [catch {pack_tracks $spans [crossings $lower $upper]}]
 }
 
 # Trunk slots on a 0.41 um grid, nearest to the net's centre that keeps clear of the others
@@ -253,7 +258,7 @@ proc periphery::trunk_slot {centre taken} {
     error "no trunk slot near $centre"
 }
 
-# Device geometry above a row's base: gate pads, then the active, then the contacts
+# Device geometry in its row's frame: gate pads, then the active, then the contacts
 proc periphery::device_size {name} {
     variable devices
     if {$name eq "tap"} { return [list 0.65 0.65 2] }
@@ -263,24 +268,29 @@ proc periphery::device_size {name} {
     return [list $width $height $contacts]
 }
 
+# top of a contact column's Metal1 above the active, tall enough for its via (M1.d)
+proc periphery::contact_top {contacts} {
+    return [expr {max(0.15 + ($contacts - 1) * 0.34 + 0.13, 0.47)}]
+}
+
 proc periphery::row_extent {items} {
     variable gate_to_active
     set top 0.0
     foreach entry $items {
         lassign [device_size [lindex $entry 0]] width height contacts
-        set metal [expr {max(0.15 + ($contacts - 1) * 0.34 + 0.13, 0.47)}]
+        set metal [contact_top $contacts]
         set poly [expr {[lindex $entry 0] eq "tap" ? 0 : $width + 0.18}]
         set top [expr {max($top, $metal, $poly)}]
     }
     return [expr {$gate_to_active + $top}]
 }
 
-proc periphery::paint_device {kind entry base} {
+proc periphery::paint_device {kind entry} {
     variable devices
     variable gate_to_active
     lassign $entry name left mirror
     lassign [device_size $name] width height contacts
-    set active [expr {$base + $gate_to_active}]
+    set active $gate_to_active
     if {$name eq "tap"} {
         set diff [expr {$kind eq "pmos" ? "nsd" : "psd"}]
         set cut [expr {$kind eq "pmos" ? "nsc" : "psc"}]
@@ -301,15 +311,15 @@ proc periphery::paint_device {kind entry base} {
         foreach x $columns { rect $diff [expr {$x - 0.15}] $active [expr {$x + 0.15}] [expr {$active + $height}] }
 
         set pad [expr {max($length, 0.30)}]
-        rect poly [expr {$gate - $length / 2.0}] $base [expr {$gate + $length / 2.0}] [expr {$active + $width + 0.18}]
-        rect poly [expr {$gate - $pad / 2.0}] $base [expr {$gate + $pad / 2.0}] [expr {$base + 0.30}]
-        square pc $gate [expr {$base + 0.15}] 0.16
-        square metal1 $gate [expr {$base + 0.15}] 0.30
-        square via1 $gate [expr {$base + 0.15}] 0.20
+        rect poly [expr {$gate - $length / 2.0}] 0 [expr {$gate + $length / 2.0}] [expr {$active + $width + 0.18}]
+        rect poly [expr {$gate - $pad / 2.0}] 0 [expr {$gate + $pad / 2.0}] 0.30
+        square pc $gate 0.15 0.16
+        square metal1 $gate 0.15 0.30
+        square via1 $gate 0.15 0.20
     }
 
     # source and drain columns, each with its via at the top
-    set metal_top [expr {$active + max(0.15 + ($contacts - 1) * 0.34 + 0.13, 0.47)}]
+    set metal_top [expr {$active + [contact_top $contacts]}]
     foreach x $columns {
         for {set index 0} {$index < $contacts} {incr index} {
             square $cut $x [expr {$active + 0.15 + $index * 0.34}] 0.16
@@ -321,11 +331,11 @@ proc periphery::paint_device {kind entry base} {
 }
 
 # Where each terminal's Metal2 drop starts: the via on its gate pad or contact column
-proc periphery::drop_start {entry position base} {
+proc periphery::drop_start {entry position} {
     variable gate_to_active
     lassign [device_size [lindex $entry 0]] width height contacts
-    if {[lindex $entry 0] ne "tap" && $position == 1} { return [expr {$base + 0.15}] }
-    return [expr {$base + $gate_to_active + max(0.15 + ($contacts - 1) * 0.34 + 0.13, 0.47) - 0.15}]
+    if {[lindex $entry 0] ne "tap" && $position == 1} { return 0.15 }
+    return [expr {$gate_to_active + [contact_top $contacts] - 0.15}]
 }
 
 # rows: {kind bulk items} from the bottom up, n-rows and p-rows taking turns, so that
@@ -464,17 +474,14 @@ proc periphery::build {rows external ports pairs cap top} {
         }
 
         # drops of the two rows that would meet: n-row below, p-row above
-        set constraints {}
-        foreach lower $terminals {
-            lassign $lower lower_net lower_x lower_entry lower_position lower_row
-            if {$lower_row < 0 || $lower_row % 2} { continue }
-            foreach upper $terminals {
-                lassign $upper upper_net upper_x upper_entry upper_position upper_row
-                if {$upper_row < 0 || $upper_row % 2 == 0 || $upper_net eq $lower_net} { continue }
-                if {abs($upper_x - $lower_x) < $pitch - 0.001} { lappend constraints [list $lower_net $upper_net] }
-            }
+        set lower {}
+        set upper {}
+        foreach terminal $terminals {
+            set row_index [lindex $terminal 4]
+            if {$row_index < 0} { continue }
+            if {$row_index % 2} { lappend upper $terminal } else { lappend lower $terminal }
         }
-        lappend layouts [list $spans {*}[pack_tracks $spans [lsort -unique $constraints] $pairs]]
+        lappend layouts [list $spans {*}[pack_tracks $spans [crossings $lower $upper] $pairs]]
     }
 
     # heights from the bottom up: n-row, channel, p-row, gap; then shifted so that
@@ -514,7 +521,7 @@ proc periphery::build {rows external ports pairs cap top} {
         frame [expr {$origin + $shift}] $sign
         set well {1e9 -1e9 1e9 -1e9}
         foreach entry $entries {
-            lassign [paint_device $kind $entry 0.0] low high
+            lassign [paint_device $kind $entry] low high
             set x [lindex $entry 1]
             set width [expr {[lindex $entry 0] eq "tap" ? 0 : 2 * [gate_step [dict get $devices [lindex $entry 0] l]]}]
             lassign [lsort -real [list [y $low] [y $high]]] low high
@@ -563,7 +570,7 @@ proc periphery::build {rows external ports pairs cap top} {
                 square via3 $x $y 0.20
             } else {
                 lassign [lindex $frames $row_index] origin sign
-                set start [expr {$origin + $shift + $sign * [drop_start $entry $position 0.0]}]
+                set start [expr {$origin + $shift + $sign * [drop_start $entry $position]}]
                 lassign [lsort -real [list $start $y]] low high
                 rect metal2 [expr {$x - 0.10}] [expr {$low - 0.145}] [expr {$x + 0.10}] [expr {$high + 0.145}]
                 square via2 $x $y 0.20
