@@ -158,10 +158,10 @@ row of columns would run them across.
 |---|---|
 | Bitcell | 3.80 x 1.76 um (6.69 um2) |
 | Array with its tie rows | 3.80 x 30.56 um |
-| Periphery | 13.38 x 51.8 um |
-| Column | 1,114.6 um2 (signoff's lvs figure) |
-| Extracted wiring, whole column | 247 fF |
-| Extracted wiring of BL, BLB, VDDC | 22.9, 20.7, 13.0 fF |
+| Periphery | 13.38 x 52.8 um |
+| Column | 1,128.0 um2 (signoff lvs figure, column configuration in the last CI run) |
+| Extracted wiring, whole column | 250.0 fF (signoff pex figure, same run) |
+| Extracted wiring of BL, BLB, VDDC | 22.9, 20.7, 13.0 fF (signoff extract of the same layout) |
 
 The periphery is wider than the cells' pitch. A 16-column array needs it folded to 3.80 um or
 shared between columns, which the single drawn column does not show.
