@@ -71,6 +71,13 @@ def wake():
     return [SLEEP, WAKE, read(0), read(1)]
 
 
+def read_mismatch():
+    # every read follows an access of the opposite word, so the sense amplifier's inner nodes
+    # start each read from the other side
+    return [WAKE, write(5, 0x5555), write(10, 0xAAAA), write(5, 0xAAAA), write(10, 0x5555),
+            read(5), read(10), read(5)]
+
+
 def skewed():
     # each row-change hazard with inverse data, write after write and read after read, for
     # the co-simulation at the routed controller's extreme output skews
@@ -82,7 +89,8 @@ def skewed():
 
 
 SEQUENCES = {"pattern": pattern, "access": access, "supply": supply, "probe": probe,
-             "sleep": sleep, "wake": wake, "write": write_bench, "skewed": skewed}
+             "sleep": sleep, "wake": wake, "write": write_bench, "skewed": skewed,
+             "read_mismatch": read_mismatch}
 
 
 def format_sequence(cycles):
