@@ -14,7 +14,7 @@ xp bl blb 0 0 0 vp vddp 0 prech_write
 * sense amplifier with both bitlines at VDD, output latch holding a 1
 vsense vs 0 {vdd}
 vsense_vddl vsl 0 {vdd}
-xs vs vs 0 vs 0 q vs vddp vsl 0 sense_amp
+xs vs vs 0 vs vs 0 q vs vddp vsl 0 sense_amp
 .ic v(xs.ql)={vdd} v(xs.qlb)=0
 
 * replica column

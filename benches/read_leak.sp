@@ -47,7 +47,7 @@ vsa_vdd sa_vdd 0 {vdd}
 vsa_vddl sa_vddl 0 {vddl}
 vsa_bl bl sa_bl 0
 vsa_blb blb sa_blb 0
-xsense sa_bl sa_blb sae hold holdb q sa_vdd vddp sa_vddl 0 sense_amp
+xsense sa_bl sa_blb sae pchb hold holdb q sa_vdd vddp sa_vddl 0 sense_amp
 .param qhigh = 1
 .ic v(xsense.ql)={qhigh*vdd} v(xsense.qlb)={vdd - qhigh*vdd}
 vload_vddl load_vddl 0 {vddl}

@@ -12,9 +12,8 @@
 .include $ROOT/benches/bitlines_high.inc
 
 * With mismatch at ss, -40 C the operating point failed in seven of eight samples until every
-* node had a path to ground (1e12 Ohm, about 1 pA a node). With KLU, or at reltol 2e-3, some
-* samples then stopped on a timestep too small a few hundred ps after SAE.
-.option rshunt=1e12 sparse
+* node had a path to ground (1e12 Ohm, about 1 pA a node).
+.option rshunt=1e12
 
 .csparam tstop={first_edge + 8*period}
 .csparam first_read={first_edge + 5*period}
@@ -24,8 +23,9 @@
 .save v(xdut.xarray.xcol8.bl) v(xdut.xarray.xcol8.blb) v(xdut.xarray.xcol9.bl) v(xdut.xarray.xcol9.blb) v(xdut.xarray.xcol10.bl) v(xdut.xarray.xcol10.blb) v(xdut.xarray.xcol11.bl) v(xdut.xarray.xcol11.blb) v(xdut.xarray.xcol12.bl) v(xdut.xarray.xcol12.blb) v(xdut.xarray.xcol13.bl) v(xdut.xarray.xcol13.blb) v(xdut.xarray.xcol14.bl) v(xdut.xarray.xcol14.blb) v(xdut.xarray.xcol15.bl) v(xdut.xarray.xcol15.blb)
 
 .control
-option reltol=1e-3
-tran 0.5n $&tstop 0 250p
+* A 250 ps step ceiling let the solver step across the sense amplifier's regeneration, and
+* some samples then stopped on a timestep too small just after SAE.
+tran 0.5n $&tstop 0 100p
 rusage all
 
 * weakest bitline split of any column when SAE fires, over the three reads

@@ -97,12 +97,12 @@ xwsae sae 0 cparasitic c=155f
 xqload qload q vddl 0 sg13g2_inv_1
 xwq q 0 cparasitic c=12f
 
-* offset fixture: a second SA with static inputs around 100 mV below VDD
+* offset fixture: a second SA, its restore off, with static inputs around 100 mV below VDD
 vina ina 0 {vdd-0.1+dv/2}
 vinb inb 0 {vdd-0.1-dv/2}
 vsae2 sae2_in 0 pwl 0 0 0.3n 0 {0.3n+edge} {vdd}
 xbsae2 sae2 sae2_in vdd 0 sg13g2_buf_1
-xsa ina inb sae2 hold holdb qsa vdd vddp vddl 0 sense_amp
+xsa ina inb sae2 vdd hold holdb qsa vdd vddp vddl 0 sense_amp
 xqsaload qsaload qsa vddl 0 sg13g2_inv_1
 
 * output latches at 0, so the first read of a 1 toggles Q and no latch starts halfway

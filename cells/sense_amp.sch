@@ -283,9 +283,27 @@ C {lab_pin.sym} 1190 1310 0 1 {name=l123 lab=VSS}
 N 1180 1170 1180 1200 {lab=Q}
 N 1180 1200 1180 1230 {lab=Q}
 N 1180 1200 1300 1200 {lab=Q}
+T {inner nodes restored with the bitlines while PCHB is low,
+so each read starts from sl = slb whatever the last access left, 0.5/0.13} 1500 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -340 0 0 {name=MPSL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -370 0 1 {name=l101 lab=VDDP}
+C {lab_pin.sym} 1580 -310 0 1 {name=l102 lab=sl}
+C {lab_pin.sym} 1540 -340 0 0 {name=l103 lab=PCHB}
+C {lab_pin.sym} 1580 -340 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -340 0 0 {name=MPSR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -370 0 1 {name=l105 lab=VDDP}
+C {lab_pin.sym} 1780 -310 0 1 {name=l106 lab=slb}
+C {lab_pin.sym} 1740 -340 0 0 {name=l107 lab=PCHB}
+C {lab_pin.sym} 1780 -340 0 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -200 0 0 {name=MEQS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -230 0 1 {name=l109 lab=sl}
+C {lab_pin.sym} 1680 -170 0 1 {name=l110 lab=slb}
+C {lab_pin.sym} 1640 -200 0 0 {name=l111 lab=PCHB}
+C {lab_pin.sym} 1680 -200 0 1 {name=l112 lab=VDD}
 C {iopin.sym} 120 -430 0 1 {name=p1 lab=BL}
 C {iopin.sym} 1160 -430 0 0 {name=p2 lab=BLB}
 C {ipin.sym} 0 -520 0 0 {name=p3 lab=SAE}
+C {ipin.sym} 1500 -520 0 0 {name=p11 lab=PCHB}
 C {ipin.sym} -100 -560 0 0 {name=p4 lab=HOLD}
 C {ipin.sym} 100 -480 0 0 {name=p5 lab=HOLDB}
 C {opin.sym} 1300 1200 0 0 {name=p6 lab=Q}

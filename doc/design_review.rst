@@ -230,3 +230,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
        1,304 s in the CI run, over the 800 s cap. The CI run took 252 CPU minutes and 1,995 s of
        wall time, over the plan's 180 and 30 minutes (pending). CPU seconds of every bench in
        the README
+   * - 24
+     - Low-range read after opposite data fails with mismatch: sl and slb keep the last swing
+     - high
+     - sl and slb pulled to VDDP and equalized while PCHB is low
+     - read_mismatch_errors, ss, 0.90 V, -40 C, 8 samples: 0 bits wrong

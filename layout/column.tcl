@@ -15,7 +15,7 @@ set rows {
     {nmos VSS {tap sense.MQN sense.MSNA sense.MFA sense.MES ~sense.MFB ~sense.MSNB tap}}
     {pmos VDDL {tap sense.MQP sense.MSPA ~sense.MSPB tap}}
     {nmos VSS {tap sense.MONL sense.MKNL sense.MSZ sense.MEL ~sense.MSO ~sense.MKNR ~sense.MONR tap}}
-    {pmos VDD {tap sense.MOPL sense.MKPL ~sense.MKPR ~sense.MOPR tap}}
+    {pmos VDD {tap sense.MOPL sense.MKPL sense.MPSL sense.MEQS ~sense.MPSR ~sense.MKPR ~sense.MOPR tap}}
     {nmos VSS {tap sense.MLNL sense.MT ~sense.MLNR tap}}
     {pmos VDD {tap sense.MILH sense.MIL sense.MLPL sense.MRL gap ~sense.MRR ~sense.MLPR ~sense.MIR ~sense.MIRH tap}}
     {nmos VSS {tap prech.MDL prech.MWL ~prech.MWR ~prech.MDR prech.MDN tap}}

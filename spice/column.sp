@@ -23,6 +23,6 @@ xcell15 BL BLB WL15 VDDC VDD VSS bitcell
 * periphery
 xheader AST HOLD HOLDB VDDC VDD VDDP VSS header
 xprech BL BLB PCHB WEN D VDD VDDP VSS prech_write
-xsense BL BLB SAE HOLD HOLDB Q VDD VDDP VDDL VSS sense_amp
+xsense BL BLB SAE PCHB HOLD HOLDB Q VDD VDDP VDDL VSS sense_amp
 
 .ends column

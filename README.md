@@ -106,6 +106,8 @@ wordline and the dummy wordline rise.
 
 In a read the replica bitline discharges through the replica stacks (fewer in the low range,
 RSEL high), and its detector fires SAE through a tapered driver for the 16 sense amplifiers.
+While precharge is on, each sense amplifier's inner nodes are pulled to VDDP and equalized, so
+every read starts from a balanced latch whatever the last access left on it.
 The sense amplifier resolves and the output latch, on the always-on supply, takes the data only
 while SAE is high, so Q holds through writes, idle cycles and sleep. The replica's precharge and
 its detector reset follow the dummy wordline, so SAE ends with the access.
@@ -150,8 +152,8 @@ and L from the built schematic netlist, so a size changed in a schematic reaches
 the next build. Which device sits where is a table in column.tcl. Each n-row faces up and the
 p-row above it faces down into the channel they share: every terminal drops on Metal2 to a
 Metal3 track there, and a net that reaches more than one channel runs on a Metal4 trunk. The
-sense amplifier's input pair, latch and reset devices are placed mirror-symmetric about the
-column's axis. The trunks of each differential pair (BL and BLB, sl and slb, zero and one, ql and
+sense amplifier's input pair, latch, reset and restore devices are placed mirror-symmetric
+about the column's axis, with the restore's equalizer on the axis. The trunks of each differential pair (BL and BLB, sl and slb, zero and one, ql and
 qlb, na and nb) are mirror images with free slots beside them, and the two halves of a pair never
 run on neighbouring tracks. The assist capacitor (2.9 by 2.9 um MIM) sits on Metal5 and
 TopMetal1 above the header rows. The control ports are labelled on their Metal3 tracks, where a

@@ -369,6 +369,40 @@ bitlines' periphery wiring comes from their many drops and their coupling in the
 channels, not from their length past the header. The rows were put back. This is the first
 recorded attempt on the supply current with the drawn column.
 
+## Reads after opposite data failed with mismatch at ss, 0.90 V, -40 C
+
+The whole macro with the kit's mismatch models at ss, 0.90 V, -40 C and the low range's 10 ns
+clock (read_mismatch bench, eight samples, every read after an access of the opposite word)
+read wrong in 5 of 8 samples, 41 bits in all, with the weakest bitline split at SAE 42.8 mV.
+In the low range the wordline and SAE stay high for most of the cycle, and the sense
+amplifier's inner nodes sl and slb were restored only in sleep. Awake they recovered only
+through the isolation devices from bitlines that were still precharging, so the next read
+started with the previous access's imprint on them and the latch saw the new split less that
+residue. The sense bench never showed it, because its precharge is on for about 7 ns of each
+cycle and its VDDP is a source.
+
+Two PMOS pull-ups to VDDP and an equalizer (0.5/0.13 each) now restore sl and slb while PCHB is
+low. SAE has fallen by then, because PCHB follows the dummy wordline below 10% of VDD. The
+same eight samples read every bit right, with the weakest split 112.1 mV. The devices sit in
+the sense amplifier's second p-row, so the column keeps its width, but PCHB now reaches a second
+channel and its extracted wiring grew from 2.9 to 13.4 fF a column. The access bench at ss, 1.08 V
+gave 3.202 ns at -40 C and 3.261 ns at 85 C, against 3.211 and 3.259 ns before, and 5.61 ns at
+0.90 V, -40 C.
+
+The bench needed two solver settings. Without a path to ground on every node (rshunt 1e12 Ohm)
+the operating point failed in seven of eight samples. With the 250 ps step ceiling of the other
+macro benches, samples stopped on a timestep too small at xbuf_a0.net1 about 0.3 ns after SAE,
+which the sparse solver and reltol 1e-3 only moved. A 100 ps ceiling ran every sample, at
+about 200 CPU s each. The pattern bench's stops at the same node (Pattern run stopped on a
+timestep too small) may share this cause, which no run here has checked.
+
+With the restore in place the RSEL short was taken out again (the latched node renamed). All
+eight samples then read 16 to 18 bits wrong with splits of 1 to 29 mV, and the access bench
+at ss, 0.90 V, -40 C read row 15 as the previous word. There, with the short, BLB came back
+from 0 V to 0.88 V in the precharge window, and without it only to 0.79 V, with VDDP about
+20 mV lower. So that read fails on its bitline precharge, not on the inner nodes, and the short
+stays (signoff/pending rsel_pin_short).
+
 ## RSEL pin shorted to its own latch by a name's case (open)
 
 The datasheet's supply runs at ff, 0.90 V, -40 C gave 10.7 uA from VDD, with VDD's current
