@@ -20,6 +20,6 @@ def test_cell_probes_match_their_generator(tmp_path, monkeypatch):
     monkeypatch.setattr(gen_cell_probes, "HERE", tmp_path)
     gen_cell_probes.write_all()
     written = sorted(tmp_path.glob("*.inc"))
-    assert len(written) == 7
+    assert len(written) == 8
     for path in written:
         assert path.read_text() == (ROOT / "benches" / path.name).read_text(), path.name
