@@ -193,7 +193,7 @@ characterize: all $(VENV)/bin/python
 	  echo "access ss access-ss-supply vdd=0.95,1.0,1.2,1.32 temp=85"; \
 	  echo "write ss write-ss-supply vdd=0.95,1.0,1.2,1.32 temp=-40"; \
 	  for corner in tt ff; do echo "supply $$corner supply-$$corner vdd=0.9,1.2 temp=-40,85"; done; \
-	  for corner in tt ff; do echo "sleep $$corner sleep-$$corner vdd=1.0,1.32 temp=85"; done ) | \
+	  for corner in tt ff; do echo "sleep_settled $$corner sleep-$$corner vdd=1.0,1.32 temp=85"; done ) | \
 	xargs -P $(CHAR_JOBS) -L 1 sh -c '$(CHAR_RUN) $$0 --corner $$1 --at $$3 --at $$4 --samples 0 -j 1 \
 	  --out build/characterize/$$2 > build/characterize/$$2.log 2>&1; \
 	  echo "$$2: $$(tail -n 1 build/characterize/$$2.log)"'

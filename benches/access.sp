@@ -7,6 +7,10 @@
 + sim_args=["$ROOT/build/rtl/player.vvp" "+sequence:$ROOT/tests/cases/access.seq"]
 .include $ROOT/benches/macro.inc
 
+* The operating point at ss, -40 C, 1.08 V failed after small changes to the column until every
+* node had a path to ground (1e12 Ohm, about 1 pA a node).
+.option rshunt=1e12
+
 .csparam tread={first_edge + 4*period}
 .csparam tstop={first_edge + 6.75*period}
 

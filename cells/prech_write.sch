@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {precharge, write driver and bitline keepers of one column} 0 -480 0 0 0.3 0.3 {}
-T {precharge 1.0/0.13 on VDD, restores a
-written bitline pair within 0.5 ns} 600 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MPL l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge 1.4/0.18 on VDD: asleep the bitlines sit
+near 0.3 V, and at L 0.18 an off PMOS leaks about a third
+as much per um as at 0.13; 1.4 um keeps the 1.0/0.13 drive
+within 8% (ss, 0.90 V and tt, 1.2 V)} 600 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MPL l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 -330 300 -350 {lab=VDD}
 N 300 -300 290 -300 {lab=VDD}
 N 290 -300 290 -350 {lab=VDD}
 N 290 -350 300 -350 {lab=VDD}
 C {lab_pin.sym} 290 -350 0 0 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=MPR l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=MPR l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1000 -330 1000 -350 {lab=VDD}
 N 1000 -300 1010 -300 {lab=VDD}
 N 1010 -300 1010 -350 {lab=VDD}

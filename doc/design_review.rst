@@ -235,3 +235,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - sl and slb pulled to VDDP and equalized while PCHB is low
      - read_mismatch_errors, ss, 0.90 V, -40 C, 8 samples: 0 bits wrong
+   * - 26
+     - Settled sleep leakage with Q held at 0xFFFF exceeds 500 nA
+     - medium
+     - Precharge PMOS 1.4/0.18, since asleep the bitlines sit near 0.3 V; PCHB pull-down strengthened
+     - sleep_leakage_settled, ff, 1.32 V, 85 C: 470.8 nA at 0xFFFF, 460.2 nA at 0x0000

@@ -73,13 +73,19 @@ FAILED = "failed"
 
 
 def find(runs, bench, corner, figure, **at):
-    """A run's figure, None where it was not run or printed no number, FAILED where it failed."""
+    """The largest figure of the runs that match, None where none was run or printed a number,
+    FAILED where one of them failed. Runs that differ in a parameter not named here (the Q word
+    of the sleep runs, say) are all taken, so the table shows their worst."""
+    found = []
     for run in runs:
         if run["bench"] != bench or run["corner"] != corner:
             continue
         if all(abs(run["at"].get(name, float("nan")) - value) < 1e-9 for name, value in at.items()):
-            return FAILED if run["failed"] else run["figures"].get(figure)
-    return None
+            if run["failed"]:
+                return FAILED
+            if run["figures"].get(figure) is not None:
+                found.append(run["figures"][figure])
+    return max(found) if found else None
 
 
 def load_values(path):
@@ -117,8 +123,9 @@ def corner_table(runs, bench, figure, digits, supplies, temps):
 
 def tables(runs, values, run_name, ci_name):
     parts = []
-    parts.append("### Read access\n\nClock edge at the controller to the last Q bit at its new value, in ns "
-                 f"({run_name}, access bench). The fast range limit is 3.2 ns at ss.\n\n"
+    parts.append("### Read access\n\nClock edge at the controller to the last Q bit at its new value, with each Q "
+                 f"loaded by one sg13g2_inv_1 input, in ns ({run_name}, access bench). The fast range limit is "
+                 "3.2 ns at ss.\n\n"
                  + corner_table(runs, "access", "read_access_ns", 3, [0.9, 1.08], [-40, 85]))
     parts.append("### Write time\n\nWordline at 50% to the cell nodes crossing, slowest of the 16 columns, in ps "
                  f"({run_name}, write bench). At 0.90 V the write is assisted; the limit is 600 ps at ss, "
@@ -130,14 +137,16 @@ def tables(runs, values, run_name, ci_name):
     parts.append("### Supply current\n\nVDD and VDDL together, alternating read and write at 50 MHz, in uA "
                  f"({run_name}, supply bench). The limit is 130 uA at tt, 1.2 V.\n\n"
                  + corner_table(runs, "supply", "supply_current_ua", 1, [0.9, 1.2], [-40, 85]))
-    parts.append("### Sleep leakage\n\nWhole macro asleep with its data, settled, in nA "
-                 f"({run_name}, sleep bench). The limit is 500 nA at ff, 1.32 V, 85 C.\n\n"
-                 + corner_table(runs, "sleep", "sleep_leakage_na", 1, [1.0, 1.32], [85]))
+    parts.append("### Sleep leakage\n\nWhole macro asleep with its data, averaged 9.5 to 10 us into sleep, the "
+                 f"larger of Q held at 0x0000 and at 0xFFFF, in nA ({run_name}, sleep_settled bench). The limit "
+                 "is 500 nA at ff, 1.32 V, 85 C.\n\n"
+                 + corner_table(runs, "sleep_settled", "sleep_leakage_na", 1, [1.0, 1.32], [85]))
 
     cycle = ("### Cycle time and wake\n\n| Figure | Low range | Fast range | Source |\n|---|---|---|---|\n"
              "| Clock period of the pattern test, every corner | 10 ns | 8 ns | pattern bench, " + ci_name + " |\n"
              "| Clock period of the supply current | 20 ns | 20 ns | supply bench |\n"
-             f"| sleep_req falling to valid data of the first read, ss, -40 C | "
+             f"| sleep_req falling to valid data of the first read at a 20 ns clock, two periods plus the "
+             f"read access, ss, -40 C | "
              f"{cell(value_of(values, 'wake_first_read', 'ss vdd=0.9'), 1)} ns | "
              f"{cell(value_of(values, 'wake_first_read', 'ss vdd=1.08'), 1)} ns | wake bench, {ci_name} |")
     parts.append(cycle)

@@ -62,7 +62,7 @@ xkast asts ast lopen VDDP VSS ctrl_latch
 xlrst RSTART rsts VDDL VDDP VSS level_in
 xkrst rsts rst lopen VDDP VSS ctrl_latch
 xlrsel RSEL rsels VDDL VDDP VSS level_in
-xkrsel rsels rsel lopen VDDP VSS ctrl_latch
+xkrsel rsels rsell lopen VDDP VSS ctrl_latch
 
 * access sequencing
 xctl wleni prei DWL we ast HOLD HOLDB WAKE lopen WEN ASTEN PCHB VDD VDDP VSS access_ctrl
@@ -73,7 +73,7 @@ xdec al0 al1 al2 al3 wleni HOLD HOLDB
 
 * array
 xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ DWL rst rsel PCHB WEN ASTEN HOLD HOLDB
++ DWL rst rsell PCHB WEN ASTEN HOLD HOLDB
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VDD VDDP VDDL VSS array

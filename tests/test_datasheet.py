@@ -75,3 +75,14 @@ def test_a_run_with_an_error_counts_as_failed(tmp_path):
     assert datasheet.find(runs, "write", "ss", "write_time_ps", vdd=1.2, temp=-40) == datasheet.FAILED
     assert datasheet.cell(datasheet.FAILED, 1) == "failed"
     assert datasheet.cell(None, 1) == "not run"
+
+
+def test_runs_that_differ_in_an_unnamed_parameter_give_their_worst(tmp_path):
+    for word, value in (("0", "497.4"), ("1", "507.9")):
+        make_run(tmp_path, "sleep-ff", "sleep_settled", f"ff_qhigh_{word}_temp_85.0_vdd_1.32", f"sleep_leakage_na = {value}\n")
+    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_1_temp_85.0_vdd_1.32", "sleep_leakage_na = 90.5\n")
+    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_0_temp_85.0_vdd_1.32", "sleep_leakage_na = 91.0\n")
+    runs = datasheet.load_runs(tmp_path)
+    assert datasheet.find(runs, "sleep_settled", "ff", "sleep_leakage_na", vdd=1.32, temp=85) == 507.9
+    assert datasheet.find(runs, "sleep_settled", "tt", "sleep_leakage_na", vdd=1.32, temp=85) == 91.0
+    assert datasheet.find(runs, "sleep_settled", "ff", "sleep_leakage_na", vdd=1.0, temp=85) is None

@@ -45,14 +45,6 @@ def test_names_that_differ_by_more_than_case_pass():
     assert case_clashes(text) == []
 
 
-# Listed miss: the RSEL pin and its latched copy rsel are one node (Design failures, RSEL pin
-# shorted to its own latch), and the low range at ss, -40 C reads only with the short.
-KNOWN = {"sram16x16.sp": "RSEL pin shorted to its latched copy rsel (signoff/pending rsel_pin_short)"}
-
-
-@pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(reason=KNOWN[path.name], strict=True))
-    if path.name in KNOWN else path
-    for path in sorted((ROOT / "spice").glob("*.sp"))], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", sorted((ROOT / "spice").glob("*.sp")), ids=lambda path: path.name)
 def test_no_node_names_differ_only_in_case(path):
     assert case_clashes(path.read_text()) == []

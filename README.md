@@ -57,7 +57,7 @@ project's own.
 | pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C | met |
 | pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 V (10 ns clock) and 1.08 V (8 ns) | met |
 | half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V | met |
-| read_access | 3.2 ns, extracted | 3.259 ns (3.211 at -40 C) | access, ss 1.08 V 85 C | missed, pending |
+| read_access | 3.2 ns, extracted | 3.259 ns (3.211 at -40 C), each Q loaded by one sg13g2_inv_1 input | access, ss 1.08 V 85 C | missed, pending |
 | read_access_stretch | 2.5 ns | 3.259 ns | access, ss 1.08 V 85 C | stretch, missed |
 | write_time | 600 ps, extracted | 450.7 ps | write (whole macro), ss 0.90 V -40 C | met |
 | write_085_stretch | write succeeds | succeeds (576.7 ps) | write (whole macro), ss 0.85 V -40 C | stretch, met |
@@ -65,7 +65,7 @@ project's own.
 | sleep_leakage | 500 nA | 498.2 nA | sleep, ff 1.32 V 85 C | met |
 | sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C | met |
 | supply_current | 130 uA | 211.6 uA | supply, tt 1.2 V 27 C | missed, pending |
-| wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) | wake, ss 0.90 V -40 C | met |
+| wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) at a 20 ns clock, two periods plus the read access | wake, ss 0.90 V -40 C | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
 | model_write_agreement | 15% | 1.8% (model 226.4 ps, transistors 222.4 ps) | model (column, cells and access control), tt 0.90 V 27 C | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 checks, 0 outputs | logic (Icarus) | met |

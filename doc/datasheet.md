@@ -43,7 +43,9 @@ the next read. In the low range (lowv high) every write is assisted.
 Sleep is requested with sleep_req. The controller lowers SLEEPB at the next rising edge that
 starts no access, and the macro keeps its data with the periphery off. When sleep_req falls,
 SLEEPB rises at once, ready follows at the next rising edge, and the first access is accepted
-one edge later. The first read after wake gives valid data within the wake-to-data time below.
+one edge later. The first read after wake therefore gives valid data about two clock periods
+plus the read access after sleep_req falls. The wake-to-data time below is at a 20 ns clock, so
+at a 10 ns clock it is about 25 ns, and with a period longer than about 22 ns it passes 50 ns.
 
 ![Read timing, simulated](datasheet_read.png)
 
@@ -169,12 +171,6 @@ margins run out.
   3.259 ns, over the specification's 3.2 ns; with the flow's delays the low-range pattern run
   stopped on a timestep too small at sf or ss, 0.90 V.
 
-- The RSEL pin and the macro's latched copy of it are one node in this release (their names
-  differ only in case). In the low range the pin therefore drives the replica at the logic
-  supply's level and pushes about 150 uA into the gated periphery supply (ff, 0.90 V, -40 C),
-  which the supply current tables above do not count, because it comes from the controller's
-  output. Every low-range figure here is with this short in place. With the short removed the
-  read at ss, 0.90 V, -40 C failed, so it stays until that read is mended.
 - The supply current at tt, 1.2 V (211.6 uA in the last CI run) is over the specification's
   130 uA. The drawn periphery's wiring (about 250 fF a column) is the cause.
 - The write run at ss, -40 C, 1.2 V of the characterisation stopped at its operating point

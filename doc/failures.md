@@ -398,12 +398,15 @@ timestep too small) may share this cause, which no run here has checked.
 
 With the restore in place the RSEL short was taken out again (the latched node renamed). All
 eight samples then read 16 to 18 bits wrong with splits of 1 to 29 mV, and the access bench
-at ss, 0.90 V, -40 C read row 15 as the previous word. There, with the short, BLB came back
-from 0 V to 0.88 V in the precharge window, and without it only to 0.79 V, with VDDP about
-20 mV lower. So that read fails on its bitline precharge, not on the inner nodes, and the short
-stays (signoff/pending rsel_pin_short).
+at ss, 0.90 V, -40 C read row 15 as the previous word. There BLB came back from 0 V only to
+0.79 V in the precharge window (0.88 V with the short), because PCHB took about 1.5 ns to fall:
+its pull-down was a 3 um NMOS over a 4 um one, behind a NOR3 of 2 um PMOS, and the restore's
+wiring had added about 170 fF to the line. The short had been feeding VDDP, which runs that
+logic. With the pull-down at 6 and 8 um and the NOR3's PMOS at 3 um, the eight samples read
+right without the short (weakest split 164.6 mV), and the access bench at ss, 0.90 V read every
+word (5.73 ns at -40 C, 5.01 ns at 85 C). The short is gone.
 
-## RSEL pin shorted to its own latch by a name's case (open)
+## RSEL pin shorted to its own latch by a name's case
 
 The datasheet's supply runs at ff, 0.90 V, -40 C gave 10.7 uA from VDD, with VDD's current
 negative (about -152 uA) between accesses and VDDP 28 mV above VDD. Zero-volt sources on the
@@ -419,8 +422,29 @@ access bench at ss, 0.90 V, -40 C (10 ns clock) then read 0x0000 for 0xAAAA: at 
 bitlines stood at 0.65 and 0.79 V with a 133 mV split (0.66 and 0.85 V, 185 mV with the short),
 and VDDP fell to 0.783 V. Feeding the replica from the pin with no latch at all gave the same
 failure, and a 40 x 40 um VDDP capacitor in place of 32 x 32 did not mend it. So the low range at
-ss, -40 C has been reading on the current that the short pushes into VDDP. The short stays in
-the netlist for now, because removing it breaks the low-range read that the pattern rows
-judge; it is listed in signoff/pending (rsel_pin_short), and tests/test_netlist_names.py keeps
-the case of sram16x16 as a listed miss. Every low-range figure of the datasheet and of CI is
-with the short in place.
+ss, -40 C has been reading on the current that the short pushes into VDDP. The short then stayed in
+the netlist, listed in signoff/pending, until the low-range read held without it.
+
+The short was removed once PCHB's pull-down had been strengthened (Reads after opposite data
+failed with mismatch at ss, 0.90 V, -40 C).
+
+## Sleep leakage over 500 nA once settled
+
+Held 9.5 to 10 us into sleep (sleep_settled bench, ff, 1.32 V, 85 C), the macro drew 497.4 nA
+with Q at 0x0000 and 507.9 nA at 0xFFFF, and with every cell at 1 instead of the checkerboard
+about 13 nA more. The sleep bench's 498.2 nA averaged 2 to 10 ns after the operating point with
+Q at 0x5555, so the row had no margin for the word held on Q or the data.
+
+Each Q bit held high leaks about 0.66 nA more from VDDL, through the Q driver's off 0.8/0.13
+NMOS. A Q driver of 0.4/0.13 and 0.8/0.3 took 11.7 nA off at 0xFFFF but made read access at
+ss, 1.08 V, 85 C 88 ps slower (3.349 ns), so it was not taken. Note that the kit's lv NMOS leaks
+more at longer L: off at ff, 85 C, 1.32 V, 0.8/0.13 leaks 1.45 nA, 0.8/0.2 4.25 nA and 0.8/0.5
+10.7 nA, while the lv PMOS falls from 3.57 nA at 0.8/0.13 to 0.86 nA at 0.8/0.2.
+
+The larger share was the bitline precharge. Asleep the bitlines sit near 0.1 to 0.34 V, so each
+column's two off 1.0/0.13 precharge PMOS see about 1 V from VDD. At 1.4/0.18 they keep their
+drive within 8% and leak about 40 nA less in all. That alone slowed PCHB's fall enough for 5 of
+the 8 read_mismatch samples to fail at ss, 0.90 V, -40 C, which the stronger PCHB pull-down
+above mended. The settled leakage is now 460.2 nA at 0x0000 and 470.8 nA at 0xFFFF, and 445.8 to
+457.0 nA with every cell at 0 or at 1.
+
