@@ -56,8 +56,8 @@ clock at the controller, the selected wordline inside the macro, and two Q bits 
 
 Every figure below comes from a transistor simulation of the whole macro in ngspice with the
 drawn column extracted (capacitance only) in all 16 places, the controller co-simulated in
-Icarus at the routed controller's clock to output (0.617 ns at the slow library corner for
-tt, ss, sf and fs, 0.202 ns at the fast one for ff), and the kit's corner models. Read SNM and
+Icarus at the plan's clock-to-output budget of 0.90 ns (0.762 ns of co-simulation delay at
+every corner, as in CI), and the kit's corner models. Read SNM and
 the sensing margin come from block benches with 30 mismatch samples. The bit-failure rate
 comes from the Python model. Each table names its run. `make characterize` runs the access,
 write, supply and sleep benches over the corners and temperatures below (one thread a run)
@@ -166,11 +166,11 @@ margins run out.
 
 ## Known issues
 
-- The figures above use the routed controller's clock to output. The CI rows still give the
-  co-simulation the plan's 0.90 ns budget, under which read access at ss, 1.08 V, 85 C is
-  3.259 ns, over the specification's 3.2 ns; with the flow's delays the low-range pattern run
-  stopped on a timestep too small at sf or ss, 0.90 V.
-
+- The figures above give the controller the plan's 0.90 ns clock-to-output budget, as CI does.
+  Under it read access at ss, 1.08 V, 85 C is over the specification's
+  3.2 ns. The routed controller's own delay at the slow corner is 0.617 ns, with which the
+  access bench gave 2.966 ns before the sense amplifier's restore was added, but with those delays the low-range pattern
+  run stopped on a timestep too small at sf or ss, 0.90 V, so CI keeps the budget.
 - The supply current at tt, 1.2 V (211.6 uA in the last CI run) is over the specification's
   130 uA. The drawn periphery's wiring (about 250 fF a column) is the cause.
 - The write run at ss, -40 C, 1.2 V of the characterisation stopped at its operating point
