@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: measure the model's parameters at the corner, then compare its write time with the transistors'."""
+"""Model bench: measure the model's parameters at the corner, then compare its write time with the macro's."""
 
 import json
 import math
@@ -19,6 +19,7 @@ from model import equations  # noqa: E402
 from waves import DataError, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
+MACRO_WRITE = ROOT / "benches" / "write.sp"
 POINTS = equations.GRID_POINTS
 SPREAD_CELLS = 64
 MACRO_BITS = 16 * 16
@@ -86,6 +87,41 @@ def run_deck(folder, name, header, netlist, separator, params=None, body=None):
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}.sp failed: " + (errors[0] if errors else f"exit {result.returncode}"))
     return output
+
+
+def defined_subcircuits(netlist_text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+
+
+def inline_deck(path, defined, root=ROOT, depth=0):
+    """A deck with its $ROOT includes read in and the subcircuits that the netlist defines taken
+    out, as signoff builds a deck bench, so that the cells are those of the run."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    if depth > 8:
+        raise BenchError(f"{path}: includes nest too deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\"?\$ROOT/([^\s\"]+)\"?\s*$", line, re.IGNORECASE)
+        if match:
+            lines += inline_deck(root / match.group(1), defined, root, depth + 1).splitlines()
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+
+    kept = []
+    skipping = False
+    for line in lines:
+        opening = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if opening and opening.group(1).lower() in defined:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    if skipping:
+        raise BenchError(f"{path}: a subcircuit has no .ends")
+    return "\n".join(kept) + "\n"
 
 
 def echoed(output, names, deck):
@@ -160,6 +196,28 @@ def write_waves(waves, clock_edge, vdd, separator):
         "clock_to_wordline_s": wordline_50 - clock_edge,
         "vddp_write_v": float(np.interp(wordline_50, time, waves["vddp"])),
     }
+
+
+def flip_time(waves, vdd):
+    """Write time of the macro's traced cell: its wordline's first rise through 50% to q crossing qb."""
+    time = waves["time"]
+    wordline_50 = crossing(time, waves["wl"], vdd / 2, time[0])
+    return crossing(time, waves["q"] - waves["qb"], 0.0, wordline_50) - wordline_50
+
+
+def macro_write(folder, header, netlist, vdd):
+    """The macro's assisted write as the write bench runs it: the write row's figure (the slowest
+    of the 16 flips of row 5) and the flip of column 1, row 5, from 0 to 1, which the model follows."""
+    body = inline_deck(MACRO_WRITE, defined_subcircuits(Path(netlist).read_text()))
+    output = run_deck(folder, "macro_write", header, netlist, "_", body=body)
+    figures = echoed(output, ["write_time_ps", "write_ok"], "macro_write")
+    if figures["write_ok"] != 1:
+        raise BenchError("the macro's write left a cell wrong")
+    try:
+        waves = read_wrdata(folder / "write_wave.dat")
+    except DataError as error:
+        raise BenchError(str(error)) from None
+    return figures["write_time_ps"] * 1e-12, flip_time(waves, vdd)
 
 
 def read_sweep(path, outer, vdd):
@@ -296,15 +354,18 @@ def main():
         read_deck = dict(params, wordline_edge_s=np.array(measured["read_wordline_edge_s"]),
                          wordline_top_v=measured["read_wordline_top_v"])
         split_model = equations.develop_time(read_deck)
+        macro, macro_flip = macro_write(folder, Path(env["SIGNOFF_HEADER"]).resolve(),
+                                        Path(env["SIGNOFF_NETLIST"]).resolve(), float(env["SIGNOFF_VDD"]))
     except (BenchError, equations.ParameterError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 
-    transistor_write = measured["write_time_s"]
     figures = {
-        "write_error_pct": abs(model_write - transistor_write) / transistor_write * 100,
+        "write_error_pct": abs(model_write - macro) / macro * 100,
         "model_write_time_ps": model_write * 1e12,
-        "write_time_ps": transistor_write * 1e12,
+        "write_time_ps": macro * 1e12,
+        "flip_write_time_ps": macro_flip * 1e12,
+        "deck_write_time_ps": measured["write_time_s"] * 1e12,
         "model_read_access_ns": access * 1e9,
         "model_develop_time_ps": develop * 1e12,
         "model_split_time_ps": split_model * 1e12,

@@ -112,3 +112,41 @@ def test_echoed_figures_must_all_be_there():
 
 def test_offset_bound_comes_from_the_configuration():
     assert bench.offset_sigma_bound() == pytest.approx(0.015)
+
+
+def test_inline_deck_reads_includes_and_drops_the_netlists_cells(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "column.sp").write_text(
+        "* one column\n.subckt column A B\n+ C\nx1 A B inv\n.ENDS column\n.subckt array A\nx2 A A C column\n.ends\n")
+    (tmp_path / "macro.inc").write_text("* macro\n.include $ROOT/spice/column.sp\nxdut a array\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/macro.inc\n.model m d_cosim sim_args=[\"$ROOT/build/p.vvp\"]\n.end\n")
+    text = bench.inline_deck(deck, {"column"}, root=tmp_path)
+    assert ".subckt column" not in text and "x1 A B inv" not in text and "+ C" not in text
+    assert ".subckt array A" in text and "x2 A A C column" in text and "xdut a array" in text
+    assert f"{tmp_path}/build/p.vvp" in text and "$ROOT" not in text
+    assert bench.defined_subcircuits(".SUBCKT Column A\n.ends\n.subckt bitcell BL\n") == {"column", "bitcell"}
+
+
+def test_inline_deck_fails_on_a_missing_include_or_an_open_subcircuit(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/none.inc\n")
+    with pytest.raises(bench.BenchError, match="none.inc is missing"):
+        bench.inline_deck(deck, set(), root=tmp_path)
+    deck.write_text("* title\n.subckt column A\nx1 A inv\n")
+    with pytest.raises(bench.BenchError, match="no .ends"):
+        bench.inline_deck(deck, {"column"}, root=tmp_path)
+
+
+def test_flip_time_follows_the_first_wordline_rise():
+    time = np.linspace(0, 6e-9, 6001)
+    vdd = 0.9
+    # written at 1 ns (WL at 50% at 1.1 ns), read back at 4 ns; q and qb cross at 1.35 ns
+    wordline = ramp(time, 1.0e-9, 0.2e-9, 0.0, vdd) - ramp(time, 2.0e-9, 0.2e-9, 0.0, vdd) \
+        + ramp(time, 4.0e-9, 0.2e-9, 0.0, vdd)
+    waves = {"time": time, "wl": wordline,
+             "q": ramp(time, 1.2e-9, 0.3e-9, 0.0, vdd), "qb": ramp(time, 1.2e-9, 0.3e-9, vdd, 0.0)}
+    assert bench.flip_time(waves, vdd) == pytest.approx(0.25e-9, abs=2e-12)
+    waves["q"], waves["qb"] = waves["qb"], waves["q"]
+    with pytest.raises(bench.BenchError):
+        bench.flip_time(waves, vdd)

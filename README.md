@@ -67,7 +67,7 @@ project's own.
 | supply_current | 130 uA | 211.6 uA | supply, tt 1.2 V 27 C | missed, pending |
 | wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) | wake, ss 0.90 V -40 C | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
-| model_write_agreement | 15% | 1.8% (model 226.4 ps, transistors 222.4 ps) | model (column, cells and access control), tt 0.90 V 27 C | met |
+| model_write_agreement | 15% | 21.5% (model 249.8 ps, macro 318.0 ps), from `signoff sim` of the model bench after the CI run | model against the macro's own write, tt 0.90 V 27 C | missed, pending |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 checks, 0 outputs | logic (Icarus) | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0 violations, 0.279 ns (slow), 0.102 ns (fast) | flow (stock OpenROAD flow, OpenSTA, 5% derate) | met |
 | cosim_delays_current | the include matches the flow | matches | flow | met |
