@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl logic layout probes test layout-rules flow pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write bfr-runs bfr crossings characterize datasheet skewed cosim-delays clean
+.PHONY: all cells rtl logic layout probes test layout-rules flow pattern probe cell-leak sleep-split wake-fast write-loads samples samples-snm samples-sense samples-write bfr-runs bfr crossings characterize datasheet skewed cosim-delays column-loads clean
 
 all: cells rtl layout
 
@@ -51,6 +51,12 @@ VENV := build/venv
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout
+
+# the load that one extracted column puts on each control line, for the write decks that stand
+# in for the other columns (the model bench fails while it is out of date)
+column-loads: layout
+	signoff extract signoff/bitline.toml column --out build/signoff/extract --to build/extracted
+	python3 scripts/gen_column_loads.py build/extracted/column.spice
 
 # the committed picture of the column, drawn from the built layout
 doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py $(VENV)/bin/python

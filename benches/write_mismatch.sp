@@ -1,4 +1,4 @@
-* write with mismatch: one column under the real access control, decoder and sleep header
+* write with mismatch: one column under the real access control, decoder, replica and sleep header
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/decoder.sp
 
@@ -36,6 +36,8 @@ va0 a0_in 0 pwl 0 0 {fall0} 0 {fall0+edge} {vddl}
 va1 a1_in 0 0
 va2 a2_in 0 pwl 0 0 {fall0} 0 {fall0+edge} {vddl}
 va3 a3_in 0 0
+vrstart rstart_in 0 0
+vrsel rsel_in 0 {lowrange*vddl}
 vsleepb sleepb_in 0 {vddl}
 xbwlen WLEN wlen_in VDDLB 0 sg13g2_buf_2
 xbpre PRE pre_in VDDLB 0 sg13g2_buf_2
@@ -46,6 +48,8 @@ xba0 A0 a0_in VDDLB 0 sg13g2_buf_2
 xba1 A1 a1_in VDDLB 0 sg13g2_buf_2
 xba2 A2 a2_in VDDLB 0 sg13g2_buf_2
 xba3 A3 a3_in VDDLB 0 sg13g2_buf_2
+xbrstart RSTART rstart_in VDDLB 0 sg13g2_buf_2
+xbrsel RSEL rsel_in VDDLB 0 sg13g2_buf_2
 xbsleepb SLEEPB sleepb_in VDDLB 0 sg13g2_buf_2
 
 * sleep header and the input stage, as in the macro
@@ -68,13 +72,23 @@ xlwe WREN wes VDDL VDDP 0 level_in
 xkwe wes we lopen VDDP 0 ctrl_latch
 xlast ASSIST asts VDDL VDDP 0 level_in
 xkast asts ast lopen VDDP 0 ctrl_latch
+xlrst RSTART rsts VDDL VDDP 0 level_in
+xkrst rsts rst lopen VDDP 0 ctrl_latch
+
+* The pin RSEL and the latched rsel are one node, as in sram16x16, so in the low range the pin
+* feeds VDDP through the latch. Keep the two names as the macro has them.
+xlrsel RSEL rsels VDDL VDDP 0 level_in
+xkrsel rsels rsel lopen VDDP 0 ctrl_latch
 
 * access control and decoder
 xctl wleni prei DWL we ast HOLD HOLDB WAKE lopen WEN ASTEN PCHB VDD VDDP 0 access_ctrl
 xdec al0 al1 al2 al3 wleni HOLD HOLDB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDD VDDP 0 decoder
 
+* replica on the dummy wordline and SAE, idle in a write
+xrep DWL rst rsel PCHB HOLD HOLDB sae VDD VDDP 0 replica
+xwsae sae 0 cparasitic c=12f
+
 * column under test, sense amplifier idle
-vsae sae 0 0
 xcol WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WEN dl ASTEN sae HOLD HOLDB q VDD VDDP VDDL 0 column
 .ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
@@ -95,49 +109,30 @@ xcol WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 .ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 .ic v(VDDP)={vdd}
 
-* Gate loads of the other 15 columns and the replica on the control lines, and of the other
-* 15 cells of each row, with the wire of the array
+* The other 15 columns as the extracted column loads the control lines, with the array's wires.
+* Their load devices are copies by m= and share one mismatch draw, which does not matter for a gate load.
+.include $ROOT/benches/column_loads.inc
+xothers WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCHB WEN ASTEN VDD 0
++ column_loads count=15
 xwpchb PCHB 0 cparasitic c=12f
 xwwen WEN 0 cparasitic c=12f
 xwast ASTEN 0 cparasitic c=12f
-XLPCHB VDD PCHB VDD VDD sg13_lv_pmos w=2.5u l=0.13u m=15
-XLPREP VDD PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u m=1
-XLWEN 0 WEN 0 0 sg13_lv_nmos w=3.0u l=0.13u m=15
-XLASTP VDD ASTEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u m=15
-XLASTL VDD ASTEN VDD VDD sg13_lv_pmos w=0.3u l=0.3u m=15
-XLASTN 0 ASTEN 0 0 sg13_lv_nmos w=1.6u l=0.13u m=15
 xwwl0 WL0 0 cparasitic c=12f
-XLWL0 0 WL0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl1 WL1 0 cparasitic c=12f
-XLWL1 0 WL1 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl2 WL2 0 cparasitic c=12f
-XLWL2 0 WL2 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl3 WL3 0 cparasitic c=12f
-XLWL3 0 WL3 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl4 WL4 0 cparasitic c=12f
-XLWL4 0 WL4 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl5 WL5 0 cparasitic c=12f
-XLWL5 0 WL5 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl6 WL6 0 cparasitic c=12f
-XLWL6 0 WL6 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl7 WL7 0 cparasitic c=12f
-XLWL7 0 WL7 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl8 WL8 0 cparasitic c=12f
-XLWL8 0 WL8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl9 WL9 0 cparasitic c=12f
-XLWL9 0 WL9 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl10 WL10 0 cparasitic c=12f
-XLWL10 0 WL10 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl11 WL11 0 cparasitic c=12f
-XLWL11 0 WL11 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl12 WL12 0 cparasitic c=12f
-XLWL12 0 WL12 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl13 WL13 0 cparasitic c=12f
-XLWL13 0 WL13 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl14 WL14 0 cparasitic c=12f
-XLWL14 0 WL14 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl15 WL15 0 cparasitic c=12f
-XLWL15 0 WL15 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 
 .save v(VDD) v(WL5) v(VDDP) v(xcol.vddc) v(xcol.bl) v(xcol.blb)
 .save v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb)

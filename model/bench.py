@@ -16,10 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import equations  # noqa: E402
+from gen_column_loads import NetlistError, include_text  # noqa: E402
 from waves import DataError, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 MACRO_WRITE = ROOT / "benches" / "write.sp"
+COLUMN_LOADS = ROOT / "benches" / "column_loads.inc"
 POINTS = equations.GRID_POINTS
 SPREAD_CELLS = 64
 MACRO_BITS = 16 * 16
@@ -122,6 +124,17 @@ def inline_deck(path, defined, root=ROOT, depth=0):
     if skipping:
         raise BenchError(f"{path}: a subcircuit has no .ends")
     return "\n".join(kept) + "\n"
+
+
+def check_column_loads(netlist_text, committed=COLUMN_LOADS):
+    """The write decks load the control lines with the committed include, so it must be the one
+    that this run's extracted column gives."""
+    try:
+        loads = include_text(netlist_text)
+    except NetlistError as error:
+        raise BenchError(f"column loads: {error}") from None
+    if not Path(committed).is_file() or Path(committed).read_text() != loads:
+        raise BenchError(f"{committed} is not that of this run's extracted column (make column-loads)")
 
 
 def echoed(output, names, deck):
@@ -271,6 +284,7 @@ def measure(folder, env):
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
     separator = node_separator(Path(netlist).read_text())
+    check_column_loads(Path(netlist).read_text())
     write_spiceinit(folder, env["PDK_ROOT"])
 
     # transistor write, its edges and the column supply step

@@ -150,3 +150,17 @@ def test_flip_time_follows_the_first_wordline_rise():
     waves["q"], waves["qb"] = waves["qb"], waves["q"]
     with pytest.raises(bench.BenchError):
         bench.flip_time(waves, vdd)
+
+
+def test_column_loads_must_be_those_of_the_run(tmp_path):
+    sys.path.insert(0, str(Path(__file__).parent))
+    from test_column_loads import flat_column
+    committed = tmp_path / "column_loads.inc"
+    committed.write_text(bench.include_text(flat_column()))
+    bench.check_column_loads(flat_column(), committed)
+    with pytest.raises(bench.BenchError, match="make column-loads"):
+        bench.check_column_loads(flat_column("C9 WL5 VSS 1f"), committed)
+    with pytest.raises(bench.BenchError, match="make column-loads"):
+        bench.check_column_loads(flat_column(), tmp_path / "none.inc")
+    with pytest.raises(bench.BenchError, match="column loads"):
+        bench.check_column_loads("* no column\n", committed)

@@ -1,4 +1,4 @@
-* model: one write of row 5 under the real input stage, access control, decoder and sleep header
+* model: one write of row 5 under the real input stage, access control, decoder, replica and sleep header
 .include $ROOT/spice/decoder.sp
 
 .param period = 10n
@@ -30,6 +30,8 @@ va0 a0_in 0 pwl 0 0 {fall0} 0 {fall0+edge} {vddl}
 va1 a1_in 0 0
 va2 a2_in 0 pwl 0 0 {fall0} 0 {fall0+edge} {vddl}
 va3 a3_in 0 0
+vrstart rstart_in 0 0
+vrsel rsel_in 0 {lowrange*vddl}
 vsleepb sleepb_in 0 {vddl}
 xbwlen WLEN wlen_in VDDLB 0 sg13g2_buf_2
 xbpre PRE pre_in VDDLB 0 sg13g2_buf_2
@@ -40,6 +42,8 @@ xba0 A0 a0_in VDDLB 0 sg13g2_buf_2
 xba1 A1 a1_in VDDLB 0 sg13g2_buf_2
 xba2 A2 a2_in VDDLB 0 sg13g2_buf_2
 xba3 A3 a3_in VDDLB 0 sg13g2_buf_2
+xbrstart RSTART rstart_in VDDLB 0 sg13g2_buf_2
+xbrsel RSEL rsel_in VDDLB 0 sg13g2_buf_2
 xbsleepb SLEEPB sleepb_in VDDLB 0 sg13g2_buf_2
 
 * sleep header and the input stage, as in the macro
@@ -62,14 +66,24 @@ xlwe WREN wes VDDL VDDP 0 level_in
 xkwe wes we lopen VDDP 0 ctrl_latch
 xlast ASSIST asts VDDL VDDP 0 level_in
 xkast asts ast lopen VDDP 0 ctrl_latch
+xlrst RSTART rsts VDDL VDDP 0 level_in
+xkrst rsts rst lopen VDDP 0 ctrl_latch
+
+* The pin RSEL and the latched rsel are one node, as in sram16x16, so in the low range the pin
+* feeds VDDP through the latch. Keep the two names as the macro has them.
+xlrsel RSEL rsels VDDL VDDP 0 level_in
+xkrsel rsels rsel lopen VDDP 0 ctrl_latch
 
 * access control and decoder
 xctl wleni prei DWL we ast HOLD HOLDB WAKE lopen WEN ASTEN PCHB VDD VDDP 0 access_ctrl
 xdec al0 al1 al2 al3 wleni HOLD HOLDB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDD VDDP 0 decoder
 
+* replica on the dummy wordline and SAE, idle in a write
+xrep DWL rst rsel PCHB HOLD HOLDB sae VDD VDDP 0 replica
+xwsae sae 0 cparasitic c=12f
+
 * Two columns, sense amplifiers idle. xcol flips its row-5 cell from 0 to 1. xref already holds 1
 * there, so its column supply shows the header's droop and share with no cell fighting it.
-vsae sae 0 0
 xcol WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WEN dl ASTEN sae HOLD HOLDB q VDD VDDP VDDL 0 column
 xref WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -108,48 +122,29 @@ xref WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 .ic v(xref.xcell15@S@q)=0 v(xref.xcell15@S@qb)={vdd}
 .ic v(VDDP)={vdd}
 
-* gate loads of the other 14 columns and the replica, and of the other 14 cells of each row
+* The other 14 columns as the extracted column loads the control lines, with the array's wires
+.include $ROOT/benches/column_loads.inc
+xothers WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCHB WEN ASTEN VDD 0
++ column_loads count=14
 xwpchb PCHB 0 cparasitic c=12f
 xwwen WEN 0 cparasitic c=12f
 xwast ASTEN 0 cparasitic c=12f
-XLPCHB VDD PCHB VDD VDD sg13_lv_pmos w=2.5u l=0.13u m=14
-XLPREP VDD PCHB VDD VDD sg13_lv_pmos w=1.0u l=0.13u m=1
-XLWEN 0 WEN 0 0 sg13_lv_nmos w=3.0u l=0.13u m=14
-XLASTP VDD ASTEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u m=14
-XLASTL VDD ASTEN VDD VDD sg13_lv_pmos w=0.3u l=0.3u m=14
-XLASTN 0 ASTEN 0 0 sg13_lv_nmos w=1.6u l=0.13u m=14
 xwwl0 WL0 0 cparasitic c=12f
-XLWL0 0 WL0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl1 WL1 0 cparasitic c=12f
-XLWL1 0 WL1 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl2 WL2 0 cparasitic c=12f
-XLWL2 0 WL2 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl3 WL3 0 cparasitic c=12f
-XLWL3 0 WL3 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl4 WL4 0 cparasitic c=12f
-XLWL4 0 WL4 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl5 WL5 0 cparasitic c=12f
-XLWL5 0 WL5 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl6 WL6 0 cparasitic c=12f
-XLWL6 0 WL6 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl7 WL7 0 cparasitic c=12f
-XLWL7 0 WL7 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl8 WL8 0 cparasitic c=12f
-XLWL8 0 WL8 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl9 WL9 0 cparasitic c=12f
-XLWL9 0 WL9 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl10 WL10 0 cparasitic c=12f
-XLWL10 0 WL10 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl11 WL11 0 cparasitic c=12f
-XLWL11 0 WL11 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl12 WL12 0 cparasitic c=12f
-XLWL12 0 WL12 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl13 WL13 0 cparasitic c=12f
-XLWL13 0 WL13 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl14 WL14 0 cparasitic c=12f
-XLWL14 0 WL14 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 xwwl15 WL15 0 cparasitic c=12f
-XLWL15 0 WL15 0 0 sg13_lv_nmos w=0.2u l=0.13u m=28
 
 .save v(WL5) v(WEN) v(VDDP) v(xcol.xcell5@S@q) v(xcol.xcell5@S@qb) v(xref.vddc)
 
