@@ -143,12 +143,14 @@ def report(paths, table_path):
     for name, (bottom, top) in RANGES.items():
         inside = [s for s in supplies if bottom - 1e-6 <= s <= top + 1e-6]
         rate, fitted = range_model(spreads, inside)
-        try:
+        at_target = None
+        if rate(top) > TARGET:
+            target_line = f"The rate is above {TARGET:g} a bit at every supply up to the top of the range, {top:.2f} V."
+        elif rate(LOWEST_SUPPLY) < TARGET:
+            target_line = f"The rate stays below {TARGET:g} a bit down to {LOWEST_SUPPLY:.2f} V."
+        else:
             at_target = equations.supply_at_rate(rate, TARGET, LOWEST_SUPPLY, top)
-            target_text = f"{at_target:.3f} V"
-        except ValueError:
-            at_target = None
-            target_text = f"below {LOWEST_SUPPLY:.2f} V"
+            target_line = f"The rate reaches {TARGET:g} a bit at {at_target:.3f} V."
         curves[name] = (rate, bottom, top, at_target, inside)
 
         lines += [f"## {name.capitalize()}, {bottom:.2f} to {top:.2f} V", ""]
@@ -160,7 +162,7 @@ def report(paths, table_path):
             source = "measured" if supply in inside else "on the lines"
             lines.append(f"| {supply:.3f} V | {source} | " + " | ".join(f"{r:.2f}" for r in ratios)
                          + f" | {rate(supply):.2e} |")
-        lines += ["", f"The rate reaches {TARGET:g} a bit at {target_text}.", "", "Spreads used:", ""]
+        lines += ["", target_line, "", "Spreads used:", ""]
         for mechanism in MECHANISMS:
             for supply, (setting, mean, sigma) in zip(fitted[mechanism][2], fitted[mechanism][3]):
                 lines.append(f"- {mechanism} at {supply:.2f} V: {setting}, mean {mean:.1f}, sigma {sigma:.2f}")
