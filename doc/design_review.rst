@@ -235,3 +235,9 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - high
      - sl and slb pulled to VDDP and equalized while PCHB is low
      - read_mismatch_errors, ss, 0.90 V, -40 C, 8 samples: 0 bits wrong
+   * - 25
+     - The model took its edges from the deck it was judged against and missed the macro's write
+       by 21.5%
+     - high
+     - Judged against the macro's write, with the extracted column's loads in the decks
+     - model_write_agreement, tt, 0.90 V: 0.9%

@@ -219,8 +219,9 @@ def flip_time(waves, vdd):
 
 
 def macro_write(folder, header, netlist, vdd):
-    """The macro's assisted write as the write bench runs it: the write row's figure (the slowest
-    of the 16 flips of row 5) and the flip of column 1, row 5, from 0 to 1, which the model follows."""
+    """The macro's write as the write bench runs it: the write row's figure (the slowest of the 16
+    flips of row 5, assisted in the low range) and the flip of column 1, row 5, from 0 to 1, which
+    the model follows."""
     body = inline_deck(MACRO_WRITE, defined_subcircuits(Path(netlist).read_text()))
     output = run_deck(folder, "macro_write", header, netlist, "_", body=body)
     figures = echoed(output, ["write_time_ps", "write_ok"], "macro_write")

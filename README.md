@@ -12,8 +12,8 @@ Every block is on transistors, and the binding rows are measured in the whole ma
 controller co-simulated, at every corner that they name. The column is drawn, and every bench
 that holds it simulates its extraction. The controller has its own self-checking bench and
 goes through the kit's stock OpenROAD flow, whose delays the recorded skewed co-simulation and
-the datasheet's runs use. A Python model of the column follows the transistors' write time at every
-corner, and doc/datasheet.md is the macro's datasheet.
+the datasheet's runs use. A Python model of the column follows the macro's write time, within
+1% at tt, 0.90 V, and doc/datasheet.md is the macro's datasheet.
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ project's own.
 | supply_current | 130 uA | 211.6 uA | supply, tt 1.2 V 27 C | missed, pending |
 | wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) | wake, ss 0.90 V -40 C | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
-| model_write_agreement | 15% | 21.5% (model 249.8 ps, macro 318.0 ps), from `signoff sim` of the model bench after the CI run | model against the macro's own write, tt 0.90 V 27 C | missed, pending |
+| model_write_agreement | 15% | 0.9% (model 321.0 ps, macro 318.0 ps), `signoff sim` of the model bench after the CI run | model against the macro's own write, tt 0.90 V 27 C | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 checks, 0 outputs | logic (Icarus) | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0 violations, 0.279 ns (slow), 0.102 ns (fast) | flow (stock OpenROAD flow, OpenSTA, 5% derate) | met |
 | cosim_delays_current | the include matches the flow | matches | flow | met |
@@ -76,7 +76,7 @@ project's own.
 | sense_read_ok | every read right | 30 of 30 samples | sense, ss 0.90 V -40 C | met |
 | sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C | met |
 | write_vddc_floor | 0.5 V | 0.634 V | write (whole macro), ff 0.90 V 85 C | met |
-| write_time_mismatch | 600 ps | 392.4 ps (mean + 3 sigma, 30 samples) | write_mismatch (column under real neighbours), ss 0.90 V -40 C | met |
+| write_time_mismatch | 600 ps | 684.2 ps (mean + 3 sigma, 30 samples, slowest 606.0 ps), `make bfr-runs` after the CI run | write_mismatch (column under the other columns' loads), ss 0.90 V -40 C | missed, pending |
 | q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V | met |
 | wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C | met |
 | wake_early_move | 10% of VDD | 4.6% | wake from the collapsed state, ss 0.90 V -40 C | met |
@@ -264,7 +264,7 @@ From the same run, with the bus bits folded together:
 The model in model/ predicts the column's write time and read access from a handful of
 measured currents and capacitances, and the bit-failure rate from the mismatch spreads. Its
 bench, `model` in signoff/bitline.toml, measures every parameter at the corner that signoff
-gives it and then compares the model with the transistors on the write time.
+gives it and then compares the model's write time with that of the macro itself.
 
 ### Write time
 
@@ -274,15 +274,28 @@ capacitance. Once the wordline is up, qb discharges through its access device in
 its own pull-up, and q charges from BL (held at VDD) and from its pull-up as qb falls. The two
 nodes see their own capacitances, the capacitance between them and the charge that the rising
 wordline couples in. Their pull-ups sit on VDDC, which steps down in an assisted write. The
-model integrates these four node equations (scipy's solve_ivp) from the wordline at 50% and
+model integrates these three node equations (scipy's solve_ivp) from the wordline at 50% and
 stops when q crosses qb, which is the specification's definition of write time.
 
-The wordline, WEN and VDDC are not modelled. Their edges are taken from the transistor write
-itself, as the times at which each covers 10 to 99% of its swing, so the comparison judges the
-column (driver, bitline and cell) and not the access control. VDDC is taken from a second
-column in the same run whose row-5 cell already holds the written value, so it shows the
-header's droop and the assist share with no cell fighting them. The written cell's own pull on
-VDDC is left out.
+The wordline, WEN and VDDC are not modelled. Their edges come from a transistor write of row 5
+(model/decks/write.sp), as the times at which each covers 10 to 99% of its swing, so the model
+judges the column (driver, bitline and cell) and not the access control. That deck holds two
+extracted columns under the macro's input stage, access control, decoder, replica and sleep
+header. The other 14 columns are there as the load that the extracted column puts on each
+wordline and on PCHB, WEN and AST: its drawn wiring, with every capacitor of the line taken to
+ground, and the gates on the line. Without that wiring the deck's wordline rose from 10 to 90%
+in 172 ps against 230 ps in the macro at tt, 0.90 V. VDDC is taken from the second column,
+whose row-5 cell already holds the written value, so it shows the header's droop and the assist
+share with no cell fighting them. The written cell's own pull on VDDC is left out.
+
+The loads come from benches/column_loads.inc, which scripts/gen_column_loads.py writes from the
+extracted column (`make column-loads`). The write_mismatch bench takes its other 15 columns from
+the same file. The model bench stops with an error when the committed file differs from what its
+own extraction gives, so a change to the column's layout must be followed by `make column-loads`.
+Note that the deck keeps the RSEL pin and the latched rsel as one node, as sram16x16 has them
+(signoff/pending, rsel_pin_short). In the low range the pin then feeds VDDP during the write.
+Without it the deck's WEN was 40 mV lower at WL 50% and its write took 6% longer than the
+macro's.
 
 ### Read access
 
@@ -305,54 +318,68 @@ with a missing, non-numeric or misshapen entry.
 | read current and its spread | cells.sp, spread deck | read current over the wordline; sigma from 64 cells with the kit's mismatch models at the same corner |
 | node capacitances of q and qb, their coupling, wordline coupling | column.sp | ramps on the forced nodes of the extracted column, down and back up so that DC currents cancel |
 | bitline capacitance for write and for read | column.sp | a current sink on a floating, precharged bitline of a second column, at the driver's current (to half VDD) and at the read current (to the 90 mV split) |
-| edges of wordline, WEN and VDDC, clock to wordline, VDDP | write.sp | the transistor write |
+| edges of wordline, WEN and VDDC, clock to wordline, VDDP | write.sp | a write of two extracted columns, the other 14 as their loads on the control lines |
 | SAE to Q | read.sp | one read of the extracted column |
 
 The bitline capacitance depends on how fast the bitline moves. The sense amplifier's inner
 nodes (10 to 16 fF of drawn wiring each) hang on it behind the isolation devices and follow
-only as fast as that RC allows. At tt, 0.90 V the bitline shows 32 fF at the write driver's
-current and 50 fF at the read current, and a full-swing ramp of 0.5 ns gave 36 fF. So each
-operation uses the capacitance measured at its own current.
+only as fast as that RC allows. At tt, 0.90 V the bitline shows 40.9 fF at the write driver's
+current and 60.3 fF at the read current, so each operation uses the capacitance measured at its
+own current.
 
 ### Agreement with the transistors
 
-The transistor figure is the write time of the extracted column under the real input stage,
-access control, decoder and sleep header, with the controller pins driven by kit buffers at the
-co-simulation's clock to output (write.sp, the same circuit as the write_mismatch bench with a
-second column). The row model_write_agreement takes the absolute error. From
-`signoff sim signoff/bitline.toml model --corner tt --at vdd=0.9 --samples 0 -j 1 --out build/model_sim`:
+The transistors are the whole macro, as the write bench runs it for the write_time row: the
+extracted column in all 16 places, the other blocks on their schematics and the controller
+co-simulated. The model bench runs benches/write.sp itself, with the cells of its own run, and
+takes the write bench's figure, the slowest of the 16 flips of row 5 (assisted in the low
+range). The row model_write_agreement takes the model's absolute error against it. The bench
+also prints the flip that the model follows (row 5, column 1, from 0 to 1) and the write of the
+model's own deck. From `signoff sim signoff/bitline.toml model --corner tt --at vdd=0.9 --samples 0 -j 1 --out build/runs/model_tt`:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| write time, tt, 0.90 V, 27 C | 226.4 ps | 222.4 ps |
-| write_error_pct | 1.8% (limit 15%) | |
-| split of 90 mV, nominal cell, from WL 50% | 299.1 ps | 290.3 ps |
-| read access | 2.928 ns | |
+| write time, tt, 0.90 V, 27 C | 321.0 ps | 318.0 ps (macro, column 1's flip also 318.0 ps) |
+| write time of the model's deck | | 319.6 ps |
+| write_error_pct | 0.9% (limit 15%) | |
+| split of 90 mV, nominal cell, from WL 50% | 354.1 ps | 323.3 ps (read.sp) |
+| read access | 3.057 ns | |
 
-The bench takes about 23 CPU seconds. The same command at the other corners gave:
+The bench took 166 CPU seconds in a repeat of that run (`--out build/runs/model_final`, same
+figures), 134 of them in the macro's write. The same command at the other corners gave:
 
-| Corner | Model write | Transistor write | Error |
-|---|---|---|---|
-| ss, 0.90 V, -40 C | 335.5 ps | 325.7 ps | 3.0% |
-| ff, 0.90 V, 85 C | 176.5 ps | 175.1 ps | 0.8% |
-| sf, 0.90 V, -40 C | 307.0 ps | 301.6 ps | 1.8% |
-| fs, 0.90 V, 85 C | 181.9 ps | 180.3 ps | 0.9% |
-| tt, 1.20 V, 27 C, no assist | 109.2 ps | 112.9 ps | 3.2% |
-| ff, 1.32 V, 85 C, no assist | 86.7 ps | 92.1 ps | 5.9% |
-| ss, 1.08 V, 85 C, no assist | 169.8 ps | 174.9 ps | 2.9% |
+| Corner | Model write | Macro write | Deck write | Error |
+|---|---|---|---|---|
+| ss, 0.90 V, -40 C | 469.6 ps | 465.5 ps | 462.1 ps | 0.9% |
+| ff, 0.90 V, 85 C | 225.2 ps | 255.4 ps | 246.8 ps | 11.8% |
+| sf, 0.90 V, -40 C | 441.6 ps | 419.1 ps | 420.8 ps | 5.4% |
+| fs, 0.90 V, 85 C | 250.2 ps | 263.5 ps | 257.7 ps | 5.0% |
+| tt, 1.20 V, 27 C, no assist | 146.9 ps | 161.3 ps | 162.0 ps | 8.9% |
+| ff, 1.32 V, 85 C, no assist | 108.4 ps | 136.0 ps | 131.5 ps | 20.3% |
+| ss, 1.08 V, 85 C, no assist | 229.4 ps | 252.6 ps | 247.7 ps | 9.2% |
 
-At ss, 1.08 V, 85 C the model's read access is 2.474 ns (1.502 to the wordline, 0.250 for the
-weakest cell's split, 0.722 SAE to Q), against the 3.259 ns that the access bench measured in
+The deck follows the macro within 3.5% at every corner, but the model is faster than its deck
+at the fast corners and in the fast range, because it leaves out the precharge. PCHB carries
+the other columns' wiring and rises slowly, so the precharge devices still fight the write
+driver when the wordline rises. The deck's waves at ff show it: at 0.90 V PCHB is at 0.23 V at
+WL 50%, and 50 ps later BLB is at 0.46 V in the deck against 0.35 V in the model, and at 1.32 V
+PCHB is at 0.25 V and BLB at 0.48 against 0.23 V. At ff, 1.32 V the model misses the macro by
+more than 15%, a corner that no row judges.
+
+At ss, 1.08 V, 85 C the model's read access is 2.596 ns (1.531 to the wordline, 0.317 for the
+weakest cell's split, 0.748 SAE to Q), against the 3.259 ns that the access bench measured in
 the last CI run at the same corner. The difference is the replica timing. The replica fires SAE
 when the split is about 229 mV rather than 90 mV, and in the macro SAE to Q took 1.281 ns
-behind the tapered SAE driver, against 0.722 ns with a kit buffer on SAE in the model's read.
+behind the tapered SAE driver, against 0.748 ns with a kit buffer on SAE in the model's read.
 
 The configuration's second circuit fault drops a digit from the data device of the write
 driver's BLB stack (0.4 um instead of 4.0 um), which moves the driver current that the model
-takes. With it the write bench gave 1,797.5 ps at ss, 0.90 V, -40 C, so write_time fails, which
-is the row that the fault names. The model bench at tt, 0.90 V gave 1,143.9 ps for the model
-and 977.4 ps for the transistors (17.0%), a larger error than at any corner of the design as
-built, so model_write_agreement misses too.
+takes. With it the write bench gave 1,988.5 ps at ss, 0.90 V, -40 C (`signoff sim
+signoff/bitline.toml write --corner ss --at vdd=0.9` on a copy with the patch applied), so
+write_time fails, which is the row that the fault names. The model bench at tt, 0.90 V on the
+same copy, after `make column-loads` there (the narrow device moves the wiring of WEN by 0.5%),
+gave 1,615.8 ps for the model and 1,223.6 ps for the macro (32.1%), so model_write_agreement
+misses too.
 
 ### Bit-failure rate
 
@@ -374,16 +401,22 @@ range to find where the rate reaches 1e-9 a bit.
 
 | Range | Rate at its lowest supply | Supply at 1e-9 a bit | Margin that sets it |
 |---|---|---|---|
-| low, assisted | 8.6e-24 at 0.90 V | 0.773 V | write, then sensing |
-| fast, no assist | 7.5e-24 at 1.08 V | 0.718 V | sensing, then read SNM |
+| low, assisted | 4.3e-2 at 0.90 V | above the range (4.4e-5 at 1.00 V) | write, then sensing |
+| fast, no assist | 7.6e-24 at 1.08 V | 0.797 V | sensing, then read SNM |
 
-Inside both ranges every margin is at least 9.4 sigma, so the rate is far below 1e-9. The 1e-9
-supplies are straight lines carried 0.13 and 0.36 V below the measured supplies, so they say
-where the margins run out, not a measured failure. The fast range's write line is optimistic
-below its range: it puts the unassisted write at 210 ps at 0.90 V, while the unassisted pass
-of the same 30 write_mismatch samples there took 317 ps on average. The read SNM hardly moves with
-supply (124 to 126 mV mean at ff, 85 C, from 0.90 to 1.08 V, and 119 mV at 1.32 V), and at 1.32
-V it is the narrowest margin.
+In the low range the write sets the rate. Its 30 samples at ss, 0.90 V, -40 C took 487.4 ps on
+average with a sigma of 65.6 ps, so the 600 ps limit is only 1.7 sigma away. The slowest sample
+took 606.0 ps. Note that the Gaussian tail rests on 30 samples, of which only that one missed
+600 ps. The unassisted pass of the same samples took 440.7 ps on average, so at this corner the
+assist slows the write instead of helping it.
+
+In the fast range every margin is at least 9.4 sigma, so the rate is far below 1e-9. Its 1e-9
+supply is a straight line carried 0.28 V below the measured supplies, so it says where the
+margins run out, not a measured failure. The fast range's write line is optimistic below its
+range: it puts the unassisted write at 312 ps at 0.90 V, while the unassisted pass of the
+write_mismatch samples there took 441 ps on average. The read SNM hardly moves with supply (124
+to 126 mV mean at ff, 85 C, from 0.90 to 1.08 V, and 119 mV at 1.32 V), and at 1.32 V it is the
+narrowest margin.
 
 ## Datasheet
 
@@ -423,17 +456,17 @@ runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns
 | sleep (leakage, one wake and 16 reads) | 1 | 306 s | 306 s | 300 s |
 | wake (4 lines at 20 ns) | 2 | 115 s | 195 s | 180 s |
 | write (whole macro, 4 lines) | 6 | 131 s | 727 s | 180 s |
-| write_mismatch (one column, 30 samples) | 30 | 10 s | 243 s | |
+| write_mismatch (one column, 30 samples) | 30 | 35 s | 692 s (`make bfr-runs` at 0.90 V, after the CI run) | |
 | sense (column and replica, 30 samples) | 30 | 54 s | 1,420 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
 | column (column alone, three corners) | 3 | a few seconds | | |
 
-The whole CI run took about 14,380 CPU s of ngspice (240 minutes) and 2,153 s of wall time, over
-the plan's 180 CPU minutes and 30 minutes. The flow (about 64 CPU s), the model (about 23 CPU s
-a run) and the logic benches add little. Every macro bench simulates the extracted column, and
-the low-range pattern runs at a 10 ns clock and the tighter reltol, which is where most of the
-time goes. The Recorded runs document has the cost of a macro run and the settings that were
-tried.
+The whole CI run took about 14,380 CPU s of ngspice (240 minutes) and 2,153 s of wall time,
+over the plan's 180 CPU minutes and 30 minutes. The flow (about 64 CPU s) and the logic benches
+add little. The model bench runs the macro's write as well and takes about 165 CPU s a run.
+Every macro bench simulates the extracted column, and the low-range pattern runs at a 10 ns
+clock and the tighter reltol, which is where most of the time goes. The Recorded runs document
+has the cost of a macro run and the settings that were tried.
 
 ## Using it
 

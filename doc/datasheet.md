@@ -154,11 +154,13 @@ and the spreads, from `make bfr`.
 
 | Range | Rate a bit at its lowest supply | Supply at 1e-9 a bit |
 |---|---|---|
-| low, assisted (0.90 to 1.00 V) | 8.6e-24 at 0.90 V | 0.773 V |
-| fast, no assist (1.08 to 1.32 V) | 7.5e-24 at 1.08 V | 0.718 V |
+| low, assisted (0.90 to 1.00 V) | 4.3e-2 at 0.90 V | above the range (4.4e-5 at 1.00 V) |
+| fast, no assist (1.08 to 1.32 V) | 7.6e-24 at 1.08 V | 0.797 V |
 
-The 1e-9 supplies lie on straight lines carried below each range and only say where the
-margins run out.
+In the low range the write sets the rate. At ss, 0.90 V, -40 C the 30 write_mismatch samples
+took 487.4 ps on average with a sigma of 65.6 ps, against the 600 ps limit. The fast range's
+1e-9 supply lies on straight lines carried below the range and only says where the margins run
+out.
 
 ![Bit-failure rate](bit_failure.png)
 
@@ -179,6 +181,10 @@ margins run out.
   130 uA. The drawn periphery's wiring (about 250 fF a column) is the cause.
 - The write run at ss, -40 C, 1.2 V of the characterisation stopped at its operating point
   (timestep too small); the table shows it as failed.
+- With mismatch, the assisted write at ss, 0.90 V, -40 C takes 487.4 ps on average with a
+  sigma of 65.6 ps (30 samples of one column under the other columns' loads), so mean plus
+  three sigma is 684.2 ps, over the 600 ps of the write_time_mismatch row. The same samples
+  wrote in 440.7 ps on average without assist.
 
 ## Area
 

@@ -424,3 +424,27 @@ the netlist for now, because removing it breaks the low-range read that the patt
 judge; it is listed in signoff/pending (rsel_pin_short), and tests/test_netlist_names.py keeps
 the case of sram16x16 as a listed miss. Every low-range figure of the datasheet and of CI is
 with the short in place.
+
+## Model agreed only with its own deck
+
+The model bench compared the model with model/decks/write.sp, the same two-column deck that gives
+the model its wordline, WEN and VDDC edges, so it agreed within 3%, while the macro's own write at
+tt, 0.90 V, 27 C took 318.0 ps against the model's 249.8 ps (21.5%). The deck stood in for the
+other 14 columns with gate loads sized before the sense amplifier's restore devices and without
+their drawn wiring (1.47 fF on each wordline, 13.4 fF on PCHB, 4.8 fF on WEN and 8.0 fF on AST a
+column), so its wordline rose faster and VDDC fell further by the crossing than in the macro.
+
+The bench now runs the macro's write bench as well and judges the model against it. The decks
+take the other columns' wiring and gates from the extracted column (benches/column_loads.inc).
+With those loads and the replica the model gave 344.0 ps and the deck 337.7 ps (8.2%), because
+the deck's VDDP fell to 0.765 V against 0.803 V in the macro. The deck had no RSEL input stage,
+and in the macro the RSEL pin feeds VDDP through its own latch in the low range (see the RSEL
+short above). With the RSTART and RSEL input stages as the macro has them, the model gave 321.0 ps
+against 318.0 ps (0.9%). The write_mismatch bench holds the same circuit, and its nominal write
+at tt, 0.90 V went from 241.1 to 324.6 ps.
+
+Because write_mismatch now writes as the macro does, its 30 samples at ss, 0.90 V, -40 C took
+487.4 ps on average with a sigma of 65.6 ps, and write_time_mismatch gave 684.2 ps (mean plus
+three sigma) against 600 ps, where it had given 392.4 ps with the gate-only loads. The same
+samples wrote in 440.7 ps without assist. The row stays in signoff/pending with that figure,
+and the bit-failure rate of the low range is now set by the write (4.3e-2 a bit at 0.90 V).
