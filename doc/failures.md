@@ -446,5 +446,5 @@ at tt, 0.90 V went from 241.1 to 324.6 ps.
 Because write_mismatch now writes as the macro does, its 30 samples at ss, 0.90 V, -40 C took
 487.4 ps on average with a sigma of 65.6 ps, and write_time_mismatch gave 684.2 ps (mean plus
 three sigma) against 600 ps, where it had given 392.4 ps with the gate-only loads. The same
-samples wrote in 440.7 ps without assist. The row stays in signoff/pending with that figure,
+samples wrote in 440.7 ps without assist. The row is listed in signoff/pending with that figure,
 and the bit-failure rate of the low range is now set by the write (4.3e-2 a bit at 0.90 V).
