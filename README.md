@@ -163,10 +163,10 @@ row of columns would run them across.
 |---|---|
 | Bitcell | 3.80 x 1.76 um (6.69 um2) |
 | Array with its tie rows | 3.80 x 30.56 um |
-| Periphery | 13.38 x 52.8 um |
+| Periphery | 13.38 x 53.2 um |
 | Column | 1,128.0 um2 (signoff lvs figure, column configuration in the last CI run) |
 | Extracted wiring, whole column | 250.0 fF (signoff pex figure, same run) |
-| Extracted wiring of BL, BLB, VDDC | 22.9, 20.7, 13.0 fF (signoff extract of the same layout) |
+| Extracted wiring of BL, BLB, VDDC | 23.1, 26.9, 13.6 fF (signoff extract of the same layout, `make column-loads`) |
 
 The periphery is wider than the cells' pitch. A 16-column array needs it folded to 3.80 um or
 shared between columns, which the single drawn column does not show.
@@ -292,10 +292,7 @@ The loads come from benches/column_loads.inc, which scripts/gen_column_loads.py 
 extracted column (`make column-loads`). The write_mismatch bench takes its other 15 columns from
 the same file. The model bench stops with an error when the committed file differs from what its
 own extraction gives, so a change to the column's layout must be followed by `make column-loads`.
-Note that the deck keeps the RSEL pin and the latched rsel as one node, as sram16x16 has them
-(signoff/pending, rsel_pin_short). In the low range the pin then feeds VDDP during the write.
-Without it the deck's WEN was 40 mV lower at WL 50% and its write took 6% longer than the
-macro's.
+The deck has the macro's RSTART and RSEL input stages too, because they load VDDP in the write.
 
 ### Read access
 
@@ -323,8 +320,8 @@ with a missing, non-numeric or misshapen entry.
 
 The bitline capacitance depends on how fast the bitline moves. The sense amplifier's inner
 nodes (10 to 16 fF of drawn wiring each) hang on it behind the isolation devices and follow
-only as fast as that RC allows. At tt, 0.90 V the bitline shows 40.9 fF at the write driver's
-current and 60.3 fF at the read current, so each operation uses the capacitance measured at its
+only as fast as that RC allows. At tt, 0.90 V the bitline shows 42.5 fF at the write driver's
+current and 62.0 fF at the read current, so each operation uses the capacitance measured at its
 own current.
 
 ### Agreement with the transistors
@@ -335,51 +332,52 @@ co-simulated. The model bench runs benches/write.sp itself, with the cells of it
 takes the write bench's figure, the slowest of the 16 flips of row 5 (assisted in the low
 range). The row model_write_agreement takes the model's absolute error against it. The bench
 also prints the flip that the model follows (row 5, column 1, from 0 to 1) and the write of the
-model's own deck. From `signoff sim signoff/bitline.toml model --corner tt --at vdd=0.9 --samples 0 -j 1 --out build/runs/model_tt`:
+model's own deck. From `signoff sim signoff/bitline.toml model --corner tt --at vdd=0.9 --at temp=27 --samples 0 -j 1`:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| write time, tt, 0.90 V, 27 C | 321.0 ps | 318.0 ps (macro, column 1's flip also 318.0 ps) |
-| write time of the model's deck | | 319.6 ps |
-| write_error_pct | 0.9% (limit 15%) | |
-| split of 90 mV, nominal cell, from WL 50% | 354.1 ps | 323.3 ps (read.sp) |
-| read access | 3.057 ns | |
+| write time, tt, 0.90 V, 27 C | 342.4 ps | 354.5 ps (macro, column 1's flip also 354.5 ps) |
+| write time of the model's deck | | 353.9 ps |
+| write_error_pct | 3.4% (limit 15%) | |
+| split of 90 mV, nominal cell, from WL 50% | 362.1 ps | 329.0 ps (read.sp) |
+| read access | 3.116 ns | |
 
-The bench took 166 CPU seconds in a repeat of that run (`--out build/runs/model_final`, same
-figures), 134 of them in the macro's write. The same command at the other corners gave:
+The bench took about 145 CPU seconds, 116 of them in the macro's write. The same command at
+the other corners gave:
 
 | Corner | Model write | Macro write | Deck write | Error |
 |---|---|---|---|---|
-| ss, 0.90 V, -40 C | 469.6 ps | 465.5 ps | 462.1 ps | 0.9% |
-| ff, 0.90 V, 85 C | 225.2 ps | 255.4 ps | 246.8 ps | 11.8% |
-| sf, 0.90 V, -40 C | 441.6 ps | 419.1 ps | 420.8 ps | 5.4% |
-| fs, 0.90 V, 85 C | 250.2 ps | 263.5 ps | 257.7 ps | 5.0% |
-| tt, 1.20 V, 27 C, no assist | 146.9 ps | 161.3 ps | 162.0 ps | 8.9% |
-| ff, 1.32 V, 85 C, no assist | 108.4 ps | 136.0 ps | 131.5 ps | 20.3% |
-| ss, 1.08 V, 85 C, no assist | 229.4 ps | 252.6 ps | 247.7 ps | 9.2% |
+| ss, 0.90 V, -40 C | 489.6 ps | 502.6 ps | 491.2 ps | 2.6% |
+| ff, 0.90 V, 85 C | 242.2 ps | 286.5 ps | 276.7 ps | 15.4% |
+| sf, 0.90 V, -40 C | 464.1 ps | 452.6 ps | 455.2 ps | 2.5% |
+| fs, 0.90 V, 85 C | 269.3 ps | 292.5 ps | 286.4 ps | 7.9% |
+| tt, 1.20 V, 27 C, no assist | 146.9 ps | 173.7 ps | 170.9 ps | 15.4% |
+| ff, 1.32 V, 85 C, no assist | 108.5 ps | 144.3 ps | 137.7 ps | 24.8% |
+| ss, 1.08 V, 85 C, no assist | 228.9 ps | 274.1 ps | 262.7 ps | 16.5% |
 
-The deck follows the macro within 3.5% at every corner, but the model is faster than its deck
+The deck follows the macro within 4.6% at every corner, but the model is faster than its deck
 at the fast corners and in the fast range, because it leaves out the precharge. PCHB carries
 the other columns' wiring and rises slowly, so the precharge devices still fight the write
 driver when the wordline rises. The deck's waves at ff show it: at 0.90 V PCHB is at 0.23 V at
 WL 50%, and 50 ps later BLB is at 0.46 V in the deck against 0.35 V in the model, and at 1.32 V
-PCHB is at 0.25 V and BLB at 0.48 against 0.23 V. At ff, 1.32 V the model misses the macro by
-more than 15%, a corner that no row judges.
+PCHB is at 0.25 V and BLB at 0.48 against 0.23 V (these waves are from the deck before the
+precharge PMOS went to 1.4/0.18, which loads PCHB more). At ff, 0.90 V, in the fast range and at
+ss, 1.08 V the model misses the macro by more than 15%, corners that no row judges.
 
-At ss, 1.08 V, 85 C the model's read access is 2.596 ns (1.531 to the wordline, 0.317 for the
-weakest cell's split, 0.748 SAE to Q), against the 3.259 ns that the access bench measured in
-the last CI run at the same corner. The difference is the replica timing. The replica fires SAE
-when the split is about 229 mV rather than 90 mV, and in the macro SAE to Q took 1.281 ns
-behind the tapered SAE driver, against 0.748 ns with a kit buffer on SAE in the model's read.
+At ss, 1.08 V, 85 C the model's read access is 2.607 ns (1.540 to the wordline, 0.324 for the
+weakest cell's split, 0.742 SAE to Q), against the 3.282 ns that the access bench measured at
+the same corner (`make characterize`). The difference is the replica timing. The replica fires
+SAE when the split is about 168 mV rather than 90 mV, and in the macro SAE to Q took 1.320 ns
+behind the tapered SAE driver, against 0.742 ns with a kit buffer on SAE in the model's read.
 
 The configuration's second circuit fault drops a digit from the data device of the write
 driver's BLB stack (0.4 um instead of 4.0 um), which moves the driver current that the model
 takes. With it the write bench gave 1,988.5 ps at ss, 0.90 V, -40 C (`signoff sim
-signoff/bitline.toml write --corner ss --at vdd=0.9` on a copy with the patch applied), so
-write_time fails, which is the row that the fault names. The model bench at tt, 0.90 V on the
-same copy, after `make column-loads` there (the narrow device moves the wiring of WEN by 0.5%),
-gave 1,615.8 ps for the model and 1,223.6 ps for the macro (32.1%), so model_write_agreement
-misses too.
+signoff/bitline.toml write --corner ss --at vdd=0.9` on a copy with the patch applied, before
+the precharge PMOS and PCHB driver changes), so write_time fails, which is the row that the
+fault names. The model bench at tt, 0.90 V on the same copy, after `make column-loads` there
+(the narrow device moves the wiring of WEN by 0.5%), gave 1,615.8 ps for the model and
+1,223.6 ps for the macro (32.1%), so model_write_agreement misses too.
 
 ### Bit-failure rate
 

@@ -387,7 +387,9 @@ same eight samples read every bit right, with the weakest split 112.1 mV. The de
 the sense amplifier's second p-row, so the column keeps its width, but PCHB now reaches a second
 channel and its extracted wiring grew from 2.9 to 13.4 fF a column. The access bench at ss, 1.08 V
 gave 3.202 ns at -40 C and 3.261 ns at 85 C, against 3.211 and 3.259 ns before, and 5.61 ns at
-0.90 V, -40 C.
+0.90 V, -40 C. The restore costs supply current: at tt, 1.2 V, 50 MHz the supply bench drew
+239.8 uA against 211.6 uA before, because the latched inner node is now recharged to VDDP in
+every cycle and PCHB carries about 200 fF more over the 16 columns.
 
 The bench needed two solver settings. Without a path to ground on every node (rshunt 1e12 Ohm)
 the operating point failed in seven of eight samples. With the 250 ps step ceiling of the other
@@ -446,7 +448,8 @@ column's two off 1.0/0.13 precharge PMOS see about 1 V from VDD. At 1.4/0.18 the
 drive within 8% and leak about 40 nA less in all. That alone slowed PCHB's fall enough for 5 of
 the 8 read_mismatch samples to fail at ss, 0.90 V, -40 C, which the stronger PCHB pull-down
 above mended. The settled leakage is now 460.2 nA at 0x0000 and 470.8 nA at 0xFFFF, and 445.8 to
-457.0 nA with every cell at 0 or at 1.
+457.0 nA with every cell at 0 or at 1. The precharge PMOS and the PCHB driver added 9.5 uA to the supply
+current at tt, 1.2 V (249.3 uA), under a tenth of that listed miss.
 
 ## Model agreed only with its own deck
 
@@ -463,7 +466,9 @@ With those loads and the replica the model gave 344.0 ps and the deck 337.7 ps (
 the deck's VDDP fell to 0.765 V against 0.803 V in the macro. The deck had no RSEL input stage,
 and in the macro the RSEL pin feeds VDDP through its own latch in the low range (see the RSEL
 short above). With the RSTART and RSEL input stages as the macro has them, the model gave 321.0 ps
-against 318.0 ps (0.9%). The write_mismatch bench holds the same circuit, and its nominal write
+against 318.0 ps (0.9%). After the merge with the precharge PMOS at 1.4/0.18, the stronger PCHB
+pull-down and the latched RSEL renamed, in the decks as in the macro, the model gave 342.4 ps
+against the macro's 354.5 ps at tt, 0.90 V (3.4%). The write_mismatch bench holds the same circuit, and its nominal write
 at tt, 0.90 V went from 241.1 to 324.6 ps.
 
 Because write_mismatch now writes as the macro does, its 30 samples at ss, 0.90 V, -40 C took
