@@ -131,6 +131,10 @@ xwwl13 WL13 0 cparasitic c=12f
 xwwl14 WL14 0 cparasitic c=12f
 xwwl15 WL15 0 cparasitic c=12f
 
+* One of 30 samples at ss, 1.32 V lost its operating point until every node had a path to
+* ground (1e12 Ohm, about 1 pA a node).
+.option rshunt=1e12
+
 .save v(VDD) v(WL5) v(VDDP) v(xcol.vddc) v(xcol.bl) v(xcol.blb)
 .save v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell1.q) v(xcol.xcell1.qb) v(xcol.xcell2.q) v(xcol.xcell2.qb) v(xcol.xcell3.q) v(xcol.xcell3.qb)
 .save v(xcol.xcell4.q) v(xcol.xcell4.qb) v(xcol.xcell5.q) v(xcol.xcell5.qb) v(xcol.xcell6.q) v(xcol.xcell6.qb) v(xcol.xcell7.q) v(xcol.xcell7.qb)
