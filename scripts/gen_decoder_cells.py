@@ -133,7 +133,7 @@ CELLS["row_driver"] = (
         p("MPU", "selb", "match", "VDDP", 0.3, note="holds selb high in unselected rows"),
         p("MPW", "WL", "selb", "VDD", 6.0, ng=2, b="VDD", note="WL pull-up, 12 fF wire and 32 pass gates"),
         n("MNW", "WL", "selb", "VSS", 2.0, note="WL pull-down, sets the DWL fall and so the cycle"),
-        n("MNH", "WL", "HOLD", "VSS", 0.3, note="clamp under HOLD, no speed needed"),
+        n("MNH", "WL", "HOLD", "VSS", 1.0, note="clamp under HOLD, against the bitlines' kick on wake"),
     ],
     ["VDD is the decoder's HOLD-gated wordline rail, so HOLD cuts every",
      "last stage at its supply end while MNH clamps the WL. HOLDB is unused."],

@@ -399,20 +399,21 @@ range to find where the rate reaches 1e-9 a bit.
 
 | Range | Rate at its lowest supply | Supply at 1e-9 a bit | Margin that sets it |
 |---|---|---|---|
-| low, assisted | 4.3e-2 at 0.90 V | above the range (4.4e-5 at 1.00 V) | write, then sensing |
-| fast, no assist | 7.6e-24 at 1.08 V | 0.797 V | sensing, then read SNM |
+| low, assisted | 5.5e-2 at 0.90 V | above the range (1.1e-5 at 1.00 V) | write, then sensing |
+| fast, no assist | 7.8e-24 at 1.08 V | 0.805 V | sensing, then read SNM |
 
-In the low range the write sets the rate. Its 30 samples at ss, 0.90 V, -40 C took 487.4 ps on
-average with a sigma of 65.6 ps, so the 600 ps limit is only 1.7 sigma away. The slowest sample
-took 606.0 ps. Note that the Gaussian tail rests on 30 samples, of which only that one missed
-600 ps. The unassisted pass of the same samples took 440.7 ps on average, so at this corner the
-assist slows the write instead of helping it.
+In the low range the write sets the rate. Its 30 samples at ss, 0.90 V, -40 C took 509.3 ps on
+average with a sigma of 56.7 ps, so the 600 ps limit is only 1.6 sigma away. The slowest sample
+took 635.3 ps, and two of the 30 took over 600 ps. The unassisted pass of the same samples took
+452.2 ps on average, so at this corner the assist slows the write instead of helping it. These
+spreads come from `make bfr-runs` on the design before the wordline clamp was widened to 1.0 um
+(the write_time_mismatch row of the CI run gives the same circuit's figure).
 
 In the fast range every margin is at least 9.4 sigma, so the rate is far below 1e-9. Its 1e-9
 supply is a straight line carried 0.28 V below the measured supplies, so it says where the
 margins run out, not a measured failure. The fast range's write line is optimistic below its
-range: it puts the unassisted write at 312 ps at 0.90 V, while the unassisted pass of the
-write_mismatch samples there took 441 ps on average. The read SNM hardly moves with supply (124
+range: it puts the unassisted write at 324 ps at 0.90 V, while the unassisted pass of the
+write_mismatch samples there took 452 ps on average. The read SNM hardly moves with supply (124
 to 126 mV mean at ff, 85 C, from 0.90 to 1.08 V, and 119 mV at 1.32 V), and at 1.32 V it is the
 narrowest margin.
 

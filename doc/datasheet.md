@@ -156,11 +156,11 @@ and the spreads, from `make bfr`.
 
 | Range | Rate a bit at its lowest supply | Supply at 1e-9 a bit |
 |---|---|---|
-| low, assisted (0.90 to 1.00 V) | 4.3e-2 at 0.90 V | above the range (4.4e-5 at 1.00 V) |
-| fast, no assist (1.08 to 1.32 V) | 7.6e-24 at 1.08 V | 0.797 V |
+| low, assisted (0.90 to 1.00 V) | 5.5e-2 at 0.90 V | above the range (1.1e-5 at 1.00 V) |
+| fast, no assist (1.08 to 1.32 V) | 7.8e-24 at 1.08 V | 0.805 V |
 
 In the low range the write sets the rate. At ss, 0.90 V, -40 C the 30 write_mismatch samples
-took 487.4 ps on average with a sigma of 65.6 ps, against the 600 ps limit. The fast range's
+took 509.3 ps on average with a sigma of 56.7 ps, against the 600 ps limit. The fast range's
 1e-9 supply lies on straight lines carried below the range and only says where the margins run
 out.
 

@@ -251,3 +251,23 @@ library's delays, ff at 85 C with the fast library's.
 Every case reads and writes every bit right, and the write (600 ps at ss, 0.90 V) and read
 access (3.2 ns at ss, 1.08 V) limits hold at both skews. The unselected wordlines peaked at
 8.8 to 15.4 mV.
+
+## Sense restore, precharge and sleep leakage
+
+Runs made while the sense amplifier's restore, the precharge PMOS and PCHB's driver were
+changed, each by `signoff sim` at one corner on the extracted column (copies of the project
+with one change each). read_mismatch is at ss, 0.90 V, -40 C with 8 mismatch samples,
+sleep_settled at ff, 1.32 V, 85 C, and supply at tt, 1.2 V, 27 C.
+
+| Design | read_mismatch (bits wrong, weakest split) | Settled leakage, Q 0x0000 / 0xFFFF | Supply current | Read access, ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| before the restore | 41 in 5 of 8 samples, 42.8 mV | 497.4 / 507.9 nA | 211.6 uA | 3.259 ns (CI) |
+| restore, RSEL short kept | 0, 112.1 mV | | 239.8 uA | 3.261 ns |
+| restore, short removed | 16 to 18 in every sample, 1.0 mV | | | |
+| restore, Q driver 0.4/0.13 and 0.8/0.3 | | 488.7 / 496.2 nA | | 3.349 ns |
+| restore, precharge 1.4/0.18 | 53 in 5 of 8 samples, 0.8 mV | 457.5 / 468.1 nA | 246.8 uA | 3.272 ns |
+| and PCHB pull-down 6 and 8 um | 0, 155.6 mV | | | |
+| and RSEL short removed (the design now) | 0, 164.6 mV | 460.2 / 470.8 nA | 249.3 uA | 3.282 ns (`make characterize`) |
+
+With the design as it is now and every cell at 1 or at 0 instead of the checkerboard, the
+settled leakage was 445.8 and 446.4 nA with Q at 0x0000 and 456.4 and 457.0 nA at 0xFFFF.
