@@ -476,3 +476,13 @@ Because write_mismatch now writes as the macro does, its 30 samples at ss, 0.90 
 three sigma) against 600 ps, where it had given 392.4 ps with the gate-only loads. The same
 samples wrote in 440.7 ps without assist. The row is listed in signoff/pending with that figure,
 and the bit-failure rate of the low range is now set by the write (4.3e-2 a bit at 0.90 V).
+
+## Wordlines rose 118 mV on wake after PCHB's pull-down was strengthened
+
+With PCHB's pull-down at 6 and 8 um, the CI run's wake bench at ss, 0.90 V saw every wordline
+rise to about 115 mV before HOLD released (wake_early_move 13.2% of VDD against 10%), while
+1.08 V stayed at 4.6%. Copies with one change each put it on the pull-down: 6.4% with the old
+one and 12.5% with the new one, with or without the RSEL short. On wake the precharge now comes
+back faster, and the bitlines' ramp couples into the wordlines through the cells' access
+devices, where only a 0.3 um HOLD clamp holds them while VDDP is still low. The clamp is now
+1.0 um, and the wake bench gave 6.1% at 0.90 V and 3.9% at 1.08 V.
