@@ -240,9 +240,9 @@ yet, the row says so and the item stands in ``signoff/pending``.
        by 21.5%
      - high
      - Judged against the macro's write, with the extracted column's loads in the decks
-     - model_write_agreement, tt, 0.90 V: 0.9%
+     - model_write_agreement, tt, 0.90 V: 3.4% (model 342.4 ps, macro 354.5 ps)
    * - 26
      - Settled sleep leakage with Q held at 0xFFFF exceeds 500 nA
      - medium
      - Precharge PMOS 1.4/0.18, since asleep the bitlines sit near 0.3 V; PCHB pull-down strengthened
-     - sleep_leakage_settled, ff, 1.32 V, 85 C: 470.8 nA at 0xFFFF, 460.2 nA at 0x0000
+     - sleep_leakage_settled, ff, 1.32 V, 85 C: 475.0 nA at 0xFFFF, 464.4 nA at 0x0000

@@ -13,7 +13,8 @@ controller co-simulated, at every corner that they name. The column is drawn, an
 that holds it simulates its extraction. The controller has its own self-checking bench and
 goes through the kit's stock OpenROAD flow, whose delays the recorded skewed co-simulation and
 the datasheet's runs use. A Python model of the column follows the macro's write time, within
-1% at tt, 0.90 V, and doc/datasheet.md is the macro's datasheet.
+3.4% at tt, 0.90 V (model 342.4 ps, macro 354.5 ps), and doc/datasheet.md is the macro's
+datasheet.
 
 ## Block diagram
 
@@ -47,7 +48,7 @@ the datasheet's runs use. A Python model of the column follows the macro's write
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-(.ci/run on a clean clone of e5fab4f: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 2,153 s of wall time on eight cores), with the drawn column extracted (capacitance only) in all 16 places of the array
+(.ci/run on a clean clone of ad51489: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 2,160 s of wall time on eight cores), with the drawn column extracted (capacitance only) in all 16 places of the array
 and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
 and setting that the row names. Limits are the specification's. The rows below the line are the
 project's own.
@@ -57,44 +58,48 @@ project's own.
 | pattern_typical | 0 bits | 0 bits | pattern, tt 1.2 V 27 C | met |
 | pattern_corners | 0 bits | 0 bits | pattern, all 5 corners at 0.90 V (10 ns clock) and 1.08 V (8 ns) | met |
 | half_select | 0 cells | 0 cells | pattern, all 5 corners at 0.90 and 1.08 V | met |
-| read_access | 3.2 ns, extracted | 3.259 ns (3.211 at -40 C), each Q loaded by one sg13g2_inv_1 input | access, ss 1.08 V 85 C | missed, pending |
-| read_access_stretch | 2.5 ns | 3.259 ns | access, ss 1.08 V 85 C | stretch, missed |
-| write_time | 600 ps, extracted | 450.7 ps | write (whole macro), ss 0.90 V -40 C | met |
-| write_085_stretch | write succeeds | succeeds (576.7 ps) | write (whole macro), ss 0.85 V -40 C | stretch, met |
+| read_access | 3.2 ns, extracted | 3.284 ns (3.212 at -40 C), each Q loaded by one sg13g2_inv_1 input | access, ss 1.08 V 85 C | missed, pending |
+| read_access_stretch | 2.5 ns | 3.284 ns | access, ss 1.08 V 85 C | stretch, missed |
+| write_time | 600 ps, extracted | 502.6 ps | write (whole macro), ss 0.90 V -40 C | met |
+| write_085_stretch | write succeeds | succeeds (645.4 ps) | write (whole macro), ss 0.85 V -40 C | stretch, met |
 | read_snm | 60 mV | 86.8 mV (mean - 3 sigma, 30 samples) | snm, ff 0.90 V 85 C | met |
-| sleep_leakage | 500 nA | 498.2 nA | sleep, ff 1.32 V 85 C | met |
+| sleep_leakage | 500 nA | 465.9 nA | sleep, ff 1.32 V 85 C | met |
 | sleep_retention | 0 bits | 0 bits | sleep, ff 1.32 V 85 C | met |
-| supply_current | 130 uA | 211.6 uA | supply, tt 1.2 V 27 C | missed, pending |
-| wake_first_read | 50 ns | 45.3 ns from sleep_req (43.1 at 1.08 V) at a 20 ns clock, two periods plus the read access | wake, ss 0.90 V -40 C | met |
+| supply_current | 130 uA | 249.4 uA | supply, tt 1.2 V 27 C | missed, pending |
+| wake_first_read | 50 ns | 45.5 ns from sleep_req (43.1 at 1.08 V) at a 20 ns clock, two periods plus the read access | wake, ss 0.90 V -40 C | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
-| model_write_agreement | 15% | 0.9% (model 321.0 ps, macro 318.0 ps), `signoff sim` of the model bench after the CI run | model against the macro's own write, tt 0.90 V 27 C | met |
+| model_write_agreement | 15% | 3.4% (model 342.4 ps, macro 354.5 ps) | model against the macro's own write, tt 0.90 V 27 C | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 checks, 0 outputs | logic (Icarus) | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0 violations, 0.279 ns (slow), 0.102 ns (fast) | flow (stock OpenROAD flow, OpenSTA, 5% derate) | met |
 | cosim_delays_current | the include matches the flow | matches | flow | met |
-| sense_split_weak | 90 mV | 145.2 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C | met |
-| sa_offset | 15 mV sigma | 10.0 mV | sense, ss 0.90 V -40 C | met |
+| sense_split_weak | 90 mV | 111.9 mV (mean - 3 sigma, 30 samples) | sense, ss 0.90 V -40 C | met |
+| sa_offset | 15 mV sigma | 10.9 mV | sense, ss 0.90 V -40 C | met |
 | sense_read_ok | every read right | 30 of 30 samples | sense, ss 0.90 V -40 C | met |
 | sa_offset_found | no search at a bound | 0 of 30 samples | sense, ss 0.90 V -40 C | met |
-| write_vddc_floor | 0.5 V | 0.634 V | write (whole macro), ff 0.90 V 85 C | met |
-| write_time_mismatch | 600 ps | 684.2 ps (mean + 3 sigma, 30 samples, slowest 606.0 ps), `make bfr-runs` after the CI run | write_mismatch (column under the other columns' loads), ss 0.90 V -40 C | missed, pending |
+| read_mismatch_errors | 0 bits | 0 bits in 8 of 8 samples (weakest split at SAE 164.7 mV) | read_mismatch (whole macro, every read after opposite data), ss 0.90 V -40 C | met |
+| write_vddc_floor | 0.5 V | 0.638 V | write (whole macro), ff 0.90 V 85 C | met |
+| write_time_mismatch | 600 ps | 678.8 ps (mean + 3 sigma, 30 samples) | write_mismatch (one column under the other columns' loads, writing as the macro does), ss 0.90 V -40 C | missed, pending |
 | q_hold | 0 bits | 0 bits | pattern, all 5 corners at 0.90 and 1.08 V | met |
+| sleep_leakage_settled | 500 nA | 475.0 nA with Q at 0xFFFF (464.4 at 0x0000) | sleep_settled, ff 1.32 V 85 C, 9.5 to 10 us into sleep | met |
 | wake_cells_lost | 0 bits | 0 bits | wake from the collapsed state, ss 0.90 and 1.08 V -40 C | met |
-| wake_early_move | 10% of VDD | 4.6% | wake from the collapsed state, ss 0.90 V -40 C | met |
+| wake_early_move | 10% of VDD | 6.1% | wake from the collapsed state, ss 0.90 V -40 C | met |
 
 signoff/column.toml signs off the drawn column alone in the same run: SIGNOFF PASS, with DRC
 and LVS clean, its extraction, `column_function` met at tt, ss and ff, and its layout fault
-caught by LVS. `make layout-rules` finds no LU.b or wide-metal violation on it.
+caught by LVS. `make layout-rules` finds no LU.b or wide-metal violation on it. The three
+planted faults of signoff/bitline.toml were caught by logic_bench, read_snm (38.0 mV) and
+write_time (2,188.3 ps).
 
 Other figures printed by the same run:
 
 | Figure | Value | Run |
 |---|---|---|
-| clock to WLEN at the macro pin | 0.901 ns | access, ss 1.08 V 85 C |
-| read stages against the plan (input, decoder and WL, WL to trip, trip to SAE, SAE to Q) | 0.219, 0.336, 0.106, 0.414, 1.281 ns against 0.20, 0.30, 0.20, 0.20, 0.45 | access, ss 1.08 V 85 C |
-| bitline split at SAE | 229 mV (233 mV at -40 C) | access, ss 1.08 V |
-| unassisted write | 440.0 ps | write, ss 0.90 V -40 C |
-| driven bitline and VDDC at WL 50% | 0.38 V and 0.893 V, against the plan's 0.09 and 0.72 V | write, ss 0.90 V -40 C |
-| VDDP droop in a write | 146.9 mV, over the plan's 100 mV | write, ff 0.90 V |
+| clock to WLEN at the macro pin | 0.900 ns | access, ss 1.08 V 85 C |
+| read stages against the plan (input, decoder and WL, WL to trip, trip to SAE, SAE to Q) | 0.229, 0.338, 0.106, 0.392, 1.319 ns against 0.20, 0.30, 0.20, 0.20, 0.45 | access, ss 1.08 V 85 C |
+| bitline split at SAE | 168 mV (188 mV at -40 C) | access, ss 1.08 V |
+| unassisted write | 473.2 ps | write, ss 0.90 V -40 C |
+| driven bitline and VDDC at WL 50% | 0.48 V and 0.894 V, against the plan's 0.09 and 0.72 V | write, ss 0.90 V -40 C |
+| VDDP droop in a write | 140.4 mV, over the plan's 100 mV | write, ff 0.90 V |
 
 ## Operation
 
@@ -164,8 +169,8 @@ row of columns would run them across.
 | Bitcell | 3.80 x 1.76 um (6.69 um2) |
 | Array with its tie rows | 3.80 x 30.56 um |
 | Periphery | 13.38 x 53.2 um |
-| Column | 1,128.0 um2 (signoff lvs figure, column configuration in the last CI run) |
-| Extracted wiring, whole column | 250.0 fF (signoff pex figure, same run) |
+| Column | 1,133.4 um2 (signoff lvs figure, column configuration in the last CI run) |
+| Extracted wiring, whole column | 269.2 fF (signoff pex figure, same run) |
 | Extracted wiring of BL, BLB, VDDC | 23.1, 26.9, 13.6 fF (signoff extract of the same layout, `make column-loads`) |
 
 The periphery is wider than the cells' pitch. A 16-column array needs it folded to 3.80 um or
@@ -449,23 +454,25 @@ runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns
 
 | Bench | Runs in CI | CPU time of the longest run | CPU time in all | Plan's cap |
 |---|---|---|---|---|
-| pattern (65 lines) | 11 | 1,204 s | 10,924 s | 800 s (aim 600) |
-| access (6 lines) | 2 | 176 s | 325 s | 180 s |
-| supply (5 lines at 20 ns) | 1 | 244 s | 244 s | 180 s |
-| sleep (leakage, one wake and 16 reads) | 1 | 306 s | 306 s | 300 s |
-| wake (4 lines at 20 ns) | 2 | 115 s | 195 s | 180 s |
-| write (whole macro, 4 lines) | 6 | 131 s | 727 s | 180 s |
-| write_mismatch (one column, 30 samples) | 30 | 35 s | 692 s (`make bfr-runs` at 0.90 V, after the CI run) | |
-| sense (column and replica, 30 samples) | 30 | 54 s | 1,420 s | |
+| pattern (65 lines) | 11 | 1,027 s | 9,882 s | 800 s (aim 600) |
+| access (6 lines) | 2 | 146 s | 276 s | 180 s |
+| supply (5 lines at 20 ns) | 1 | 129 s | 129 s | 180 s |
+| sleep (leakage, one wake and 16 reads) | 1 | 307 s | 307 s | 300 s |
+| sleep_settled (10 us asleep, two Q words) | 2 | 68 s | 133 s | |
+| wake (4 lines at 20 ns) | 2 | 109 s | 185 s | 180 s |
+| write (whole macro, 4 lines) | 6 | 143 s | 748 s | 180 s |
+| read_mismatch (whole macro, 8 lines, 8 samples) | 8 | 229 s | 1,562 s | |
+| model (its decks and the macro's write) | 1 | 138 s | 138 s | |
+| write_mismatch (one column, 30 samples) | 30 | 21 s | 573 s | |
+| sense (column and replica, 30 samples) | 30 | 50 s | 1,372 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
 | column (column alone, three corners) | 3 | a few seconds | | |
 
-The whole CI run took about 14,380 CPU s of ngspice (240 minutes) and 2,153 s of wall time,
+The whole CI run took about 15,310 CPU s of ngspice (255 minutes) and 2,160 s of wall time,
 over the plan's 180 CPU minutes and 30 minutes. The flow (about 64 CPU s) and the logic benches
-add little. The model bench runs the macro's write as well and takes about 165 CPU s a run.
-Every macro bench simulates the extracted column, and the low-range pattern runs at a 10 ns
-clock and the tighter reltol, which is where most of the time goes. The Recorded runs document
-has the cost of a macro run and the settings that were tried.
+add little. Every macro bench simulates the extracted column, and the low-range pattern runs at
+a 10 ns clock and the tighter reltol, which is where most of the time goes. The Recorded runs
+document has the cost of a macro run and the settings that were tried.
 
 ## Using it
 
