@@ -187,28 +187,43 @@ skewed: all flow $(VENV)/bin/python
 cosim-delays: flow $(VENV)/bin/python
 	$(VENV)/bin/python scripts/cosim_delays.py
 
-# datasheet characterisation outside CI: every corner at both temperature ends in both ranges
-CHAR_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bitline.toml
+# datasheet characterisation outside CI: every corner at both temperature ends in both ranges.
+# Its configuration triples the benches' time limits: away from 27 C the supply and write
+# benches' operating points fall back on source stepping, which took up to 10 minutes.
+CHAR_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/char.toml
 CHAR_CORNERS = tt ss ff sf fs
 CHAR_JOBS ?= 2
 
-characterize: all $(VENV)/bin/python
+build/char.toml: signoff/bitline.toml
+	@mkdir -p build
+	printf 'include = "signoff/bitline.toml"\npatience = 3\n' > $@
+
+# each line: bench, corner, run folder, mismatch samples, then the settings; the mismatch
+# benches first, since each runs its samples one after the other
+characterize: all $(VENV)/bin/python build/char.toml
 	@mkdir -p build/characterize
-	( for corner in $(CHAR_CORNERS); do for bench in access write; do \
-	    echo "$$bench $$corner $$bench-$$corner vdd=0.9,1.08 temp=-40,85"; done; done; \
-	  echo "access ss access-ss-supply vdd=0.95,1.0,1.2,1.32 temp=85"; \
-	  echo "write ss write-ss-supply vdd=0.95,1.0,1.2,1.32 temp=-40"; \
-	  for corner in tt ff; do echo "supply $$corner supply-$$corner vdd=0.9,1.2 temp=-40,85"; done; \
-	  for corner in tt ff; do echo "sleep_settled $$corner sleep-$$corner vdd=1.0,1.32 temp=85"; done ) | \
-	xargs -P $(CHAR_JOBS) -L 1 sh -c '$(CHAR_RUN) $$0 --corner $$1 --at $$3 --at $$4 --samples 0 -j 1 \
-	  --out build/characterize/$$2 > build/characterize/$$2.log 2>&1; \
-	  echo "$$2: $$(tail -n 1 build/characterize/$$2.log)"'
+	( echo "sense ss sense-ss 30 --at vdd=0.9"; \
+	  for corner in $(CHAR_CORNERS); do echo "snm $$corner snm-$$corner 30 --at vdd=0.9 --at temp=-40,85"; done; \
+	  echo "wake ss wake-ss 0 --at vdd=0.9,1.08"; \
+	  for corner in $(CHAR_CORNERS); do for bench in access write; do \
+	    echo "$$bench $$corner $$bench-$$corner 0 --at vdd=0.9,1.08 --at temp=-40,85"; done; done; \
+	  echo "access ss access-ss-supply 0 --at vdd=0.95,1.0,1.2,1.32 --at temp=85"; \
+	  echo "write ss write-ss-supply 0 --at vdd=0.95,1.0,1.2,1.32 --at temp=-40"; \
+	  for corner in tt ff; do echo "supply $$corner supply-$$corner 0 --at vdd=0.9,1.2 --at temp=-40,85"; done; \
+	  for corner in tt ff; do echo "sleep_settled $$corner sleep-$$corner 0 --at vdd=1.0,1.32 --at temp=85"; done ) | \
+	xargs -P $(CHAR_JOBS) -L 1 sh -c 'bench=$$0 corner=$$1 name=$$2 samples=$$3; shift 3; \
+	  $(CHAR_RUN) $$bench --corner $$corner --samples $$samples -j 1 "$$@" \
+	  --out build/characterize/$$name > build/characterize/$$name.log 2>&1; \
+	  echo "$$name: $$(tail -n 1 build/characterize/$$name.log)"'
 	$(MAKE) datasheet
 
-# tables and plots from the runs above and the last CI run's values
-CHAR_VALUES ?= build/signoff/bitline/spec/values.csv
+# tables and plots from the runs above; CHAR_VALUES may name a CI run's values file instead,
+# with CHAR_VALUES_RUN naming that run
+CHAR_VALUES ?= $(foreach run,sense-ss wake-ss $(CHAR_CORNERS:%=snm-%),build/characterize/$(run)/spec/values.csv)
+CHAR_VALUES_RUN ?= make characterize
 datasheet: $(VENV)/bin/python
-	$(VENV)/bin/python scripts/datasheet.py build/characterize doc/datasheet.md --values $(CHAR_VALUES)
+	$(VENV)/bin/python scripts/datasheet.py build/characterize doc/datasheet.md \
+	  $(CHAR_VALUES:%=--values %) --ci-name "$(CHAR_VALUES_RUN)"
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ Total elapsed time (seconds) = 159.9
 split_at_sae_mv = 229.0
 sae_to_q_ns = 1.281
 split_at_sae_mv = 231.5
+Note: Simulation executed from .control section
 """
 
 
@@ -79,10 +80,30 @@ def test_a_run_with_an_error_counts_as_failed(tmp_path):
 
 def test_runs_that_differ_in_an_unnamed_parameter_give_their_worst(tmp_path):
     for word, value in (("0", "497.4"), ("1", "507.9")):
-        make_run(tmp_path, "sleep-ff", "sleep_settled", f"ff_qhigh_{word}_temp_85.0_vdd_1.32", f"sleep_leakage_na = {value}\n")
-    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_1_temp_85.0_vdd_1.32", "sleep_leakage_na = 90.5\n")
-    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_0_temp_85.0_vdd_1.32", "sleep_leakage_na = 91.0\n")
+        make_run(tmp_path, "sleep-ff", "sleep_settled", f"ff_qhigh_{word}_temp_85.0_vdd_1.32",
+                 f"sleep_leakage_na = {value}\n{datasheet.FINISHED}\n")
+    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_1_temp_85.0_vdd_1.32",
+             f"sleep_leakage_na = 90.5\n{datasheet.FINISHED}\n")
+    make_run(tmp_path, "sleep-tt", "sleep_settled", "tt_qhigh_0_temp_85.0_vdd_1.32",
+             f"sleep_leakage_na = 91.0\n{datasheet.FINISHED}\n")
     runs = datasheet.load_runs(tmp_path)
     assert datasheet.find(runs, "sleep_settled", "ff", "sleep_leakage_na", vdd=1.32, temp=85) == 507.9
     assert datasheet.find(runs, "sleep_settled", "tt", "sleep_leakage_na", vdd=1.32, temp=85) == 91.0
     assert datasheet.find(runs, "sleep_settled", "ff", "sleep_leakage_na", vdd=1.0, temp=85) is None
+
+
+def test_a_run_stopped_at_its_time_limit_counts_as_failed(tmp_path):
+    make_run(tmp_path, "supply-tt", "supply", "tt_temp_-40.0_vdd_0.9",
+             "Note: Starting source stepping\nsupply_current_ua = 98.1\n")
+    runs = datasheet.load_runs(tmp_path)
+    assert datasheet.find(runs, "supply", "tt", "supply_current_ua", vdd=0.9, temp=-40) == datasheet.FAILED
+
+
+def test_values_files_of_several_runs_add_up(tmp_path):
+    wake = tmp_path / "wake.csv"
+    wake.write_text("row,where,value,unit,netlist\nwake_first_read,ss vdd=0.9,45.516,ns,schematic\n")
+    snm = tmp_path / "snm.csv"
+    snm.write_text('row,where,value,unit,netlist\nread_snm,"ff temp=85.0 vdd=0.9, 3sigma of 30 samples",86.8,mV,schematic\n')
+    values = datasheet.load_values(wake) + datasheet.load_values(snm)
+    assert datasheet.value_of(values, "wake_first_read", "ss vdd=0.9") == 45.516
+    assert datasheet.value_of(values, "read_snm", "ff temp=85") == 86.8

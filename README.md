@@ -370,7 +370,7 @@ precharge PMOS went to 1.4/0.18, which loads PCHB more). At ff, 0.90 V, in the f
 ss, 1.08 V the model misses the macro by more than 15%, corners that no row judges.
 
 At ss, 1.08 V, 85 C the model's read access is 2.607 ns (1.540 to the wordline, 0.324 for the
-weakest cell's split, 0.742 SAE to Q), against the 3.282 ns that the access bench measured at
+weakest cell's split, 0.742 SAE to Q), against the 3.284 ns that the access bench measured at
 the same corner (`make characterize`). The difference is the replica timing. The replica fires
 SAE when the split is about 168 mV rather than 90 mV, and in the macro SAE to Q took 1.320 ns
 behind the tapered SAE driver, against 0.742 ns with a kit buffer on SAE in the model's read.
@@ -505,7 +505,7 @@ Recorded runs document under doc/:
 | `make samples` | 300-sample SNM, sensing and write runs with a second seed |
 | `make bfr-runs`, `make bfr` | 30-sample spreads at both ends of both ranges, and the bit-failure rate from them |
 | `make doc/column_layout.png` | the layout picture above, from the built column |
-| `make characterize`, `make datasheet` | access, write, supply and sleep over the corners, temperatures and ranges, and the datasheet's tables and plots from them |
+| `make characterize`, `make datasheet` | access, write, supply and sleep over the corners, temperatures and ranges, the snm, sense and wake benches at their rows' corners (at three times the benches' time limits), and the datasheet's tables and plots from them |
 | `make skewed` | the hazard sequence with each controller output at its own extreme delay from the flow, at ss and ff in both ranges |
 | `make cosim-delays` | the co-simulation delay of each corner (benches/cosim_delays.inc) from the flow's timing |
 

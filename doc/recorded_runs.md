@@ -271,3 +271,17 @@ sleep_settled at ff, 1.32 V, 85 C, and supply at tt, 1.2 V, 27 C.
 
 With the design as it is now and every cell at 1 or at 0 instead of the checkerboard, the
 settled leakage was 445.8 and 446.4 nA with Q at 0x0000 and 456.4 and 457.0 nA at 0xFFFF.
+
+## Characterisation of the datasheet
+
+`make characterize` on the design of ad51489 (CHAR_JOBS=8, eight runs at a time on eight
+cores) made the datasheet's tables and plots. With the benches' own time limits, three of the
+four supply runs at tt (-40 C at 0.90 and 1.2 V, 85 C at 1.2 V) and the write run at ss,
+-40 C, 1.32 V stopped at their limits: away from 27 C the supply bench's operating point falls
+back from gmin stepping to source stepping, and at ff, where every run finished, all but the
+transient took 130 to 430 s of a run's 270 to 590 s. The characterisation's configuration now triples the time limits. With it the supply runs
+finished (202.3 to 255.7 uA at tt), and the write run at ss, -40 C, 1.32 V found no operating
+point ("timestep too small" after source stepping), which the datasheet lists as a known issue.
+One sense sample of a run made beside eight other runs stopped at the bench's 2 minutes; run
+alone with the tripled limit every sample finished, and the figures equal the CI run's (111.9
+mV, 10.9 mV).
