@@ -47,8 +47,10 @@ datasheet.
 
 ## Results
 
-Every figure below comes from the full `signoff run signoff/bitline.toml` of the last CI run
-(.ci/run on a clean clone of ad51489: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 2,160 s of wall time on eight cores), with the drawn column extracted (capacitance only) in all 16 places of the array
+Every figure below comes from the full `signoff run signoff/bitline.toml` of the CI run of
+ad51489, whose circuits, benches and configuration later commits keep (.ci/run on a clean clone:
+bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 2,160 s of wall time on eight cores), with
+the drawn column extracted (capacitance only) in all 16 places of the array
 and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
 and setting that the row names. Limits are the specification's. The rows below the line are the
 project's own.
@@ -169,7 +171,7 @@ row of columns would run them across.
 | Bitcell | 3.80 x 1.76 um (6.69 um2) |
 | Array with its tie rows | 3.80 x 30.56 um |
 | Periphery | 13.38 x 53.2 um |
-| Column | 1,133.4 um2 (signoff lvs figure, column configuration in the last CI run) |
+| Column | 1,133.4 um2 (signoff lvs figure, column configuration in the CI run of ad51489) |
 | Extracted wiring, whole column | 269.2 fF (signoff pex figure, same run) |
 | Extracted wiring of BL, BLB, VDDC | 23.1, 26.9, 13.6 fF (signoff extract of the same layout, `make column-loads`) |
 
@@ -448,7 +450,7 @@ sleep_req, and gives ready and the macro inputs above.
 
 ## Run time
 
-CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the last CI run
+CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the CI run of ad51489
 (eight runs at once on eight cores). Transient benches use KLU at reltol 2e-3. The pattern bench
 runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns and 2e-3.
 
