@@ -188,8 +188,8 @@ cosim-delays: flow $(VENV)/bin/python
 	$(VENV)/bin/python scripts/cosim_delays.py
 
 # datasheet characterisation outside CI: every corner at both temperature ends in both ranges.
-# Its configuration triples the benches' time limits: away from 27 C the supply and write
-# benches' operating points fall back on source stepping, which took up to 10 minutes.
+# Its configuration triples the benches' time limits: away from 27 C the supply bench's
+# operating point falls back on source stepping, and a tt run took up to 663 s against 10 minutes.
 CHAR_RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/char.toml
 CHAR_CORNERS = tt ss ff sf fs
 CHAR_JOBS ?= 2

@@ -99,6 +99,11 @@ def load_values(path):
     return rows
 
 
+def load_all_values(paths):
+    """The rows of several values files, one after another."""
+    return [row for path in paths for row in load_values(path)]
+
+
 def value_of(values, row, where_prefix):
     for entry in values:
         if entry["row"] == row and entry["where"].startswith(where_prefix):
@@ -266,7 +271,7 @@ def main():
 
     try:
         runs = load_runs(arguments.runs)
-        values = [row for path in arguments.values for row in load_values(path)]
+        values = load_all_values(arguments.values)
         text = arguments.datasheet.read_text()
         if BEGIN not in text or END not in text:
             raise DataError(f"{arguments.datasheet} has no generated tables section")

@@ -104,6 +104,15 @@ def test_values_files_of_several_runs_add_up(tmp_path):
     wake.write_text("row,where,value,unit,netlist\nwake_first_read,ss vdd=0.9,45.516,ns,schematic\n")
     snm = tmp_path / "snm.csv"
     snm.write_text('row,where,value,unit,netlist\nread_snm,"ff temp=85.0 vdd=0.9, 3sigma of 30 samples",86.8,mV,schematic\n')
-    values = datasheet.load_values(wake) + datasheet.load_values(snm)
+    values = datasheet.load_all_values([wake, snm])
     assert datasheet.value_of(values, "wake_first_read", "ss vdd=0.9") == 45.516
     assert datasheet.value_of(values, "read_snm", "ff temp=85") == 86.8
+
+
+def test_an_empty_values_file_among_several_fails(tmp_path):
+    wake = tmp_path / "wake.csv"
+    wake.write_text("row,where,value,unit,netlist\nwake_first_read,ss vdd=0.9,45.516,ns,schematic\n")
+    sense = tmp_path / "sense.csv"
+    sense.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.load_all_values([wake, sense])
