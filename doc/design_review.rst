@@ -240,7 +240,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
        by 21.5%
      - high
      - Judged against the macro's write, with the extracted column's loads in the decks
-     - model_write_agreement, tt, 0.90 V: 3.4% (model 342.4 ps, macro 354.5 ps)
+     - model_write_agreement, tt, 0.90 V: 3.4% (model 342.2 ps, macro 354.2 ps, CI)
    * - 26
      - Settled sleep leakage with Q held at 0xFFFF exceeds 500 nA
      - medium

@@ -13,8 +13,8 @@ controller co-simulated, at every corner that they name. The column is drawn, an
 that holds it simulates its extraction. The controller has its own self-checking bench and
 goes through the kit's stock OpenROAD flow, whose delays the recorded skewed co-simulation and
 the datasheet's runs use. A Python model of the column follows the macro's write time, within
-3.4% at tt, 0.90 V (model 342.4 ps, macro 354.5 ps), and doc/datasheet.md is the macro's
-datasheet.
+3.4% at tt, 0.90 V (model 342.2 ps, macro 354.2 ps in the CI run), and doc/datasheet.md is
+the macro's datasheet.
 
 ## Block diagram
 
@@ -48,8 +48,9 @@ datasheet.
 ## Results
 
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the CI run of
-ad51489, whose circuits, benches and configuration later commits keep (.ci/run on a clean clone:
-bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 2,160 s of wall time on eight cores), with
+d77afdf (.ci/run on a clean clone: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 3,848 s of
+wall time on eight cores; the CI run of ad51489, on a faster host, gave the same figures in
+2,160 s), with
 the drawn column extracted (capacitance only) in all 16 places of the array
 and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
 and setting that the row names. Limits are the specification's. The rows below the line are the
@@ -70,7 +71,7 @@ project's own.
 | supply_current | 130 uA | 249.4 uA | supply, tt 1.2 V 27 C | missed, pending |
 | wake_first_read | 50 ns | 45.5 ns from sleep_req (43.1 at 1.08 V) at a 20 ns clock, two periods plus the read access | wake, ss 0.90 V -40 C | met |
 | wake_read_errors | 0 bits | 0 bits | wake, ss 0.90 and 1.08 V -40 C | met |
-| model_write_agreement | 15% | 3.4% (model 342.4 ps, macro 354.5 ps) | model against the macro's own write, tt 0.90 V 27 C | met |
+| model_write_agreement | 15% | 3.4% (model 342.2 ps, macro 354.2 ps) | model against the macro's own write, tt 0.90 V 27 C | met |
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 checks, 0 outputs | logic (Icarus) | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0 violations, 0.279 ns (slow), 0.102 ns (fast) | flow (stock OpenROAD flow, OpenSTA, 5% derate) | met |
 | cosim_delays_current | the include matches the flow | matches | flow | met |
@@ -171,7 +172,7 @@ row of columns would run them across.
 | Bitcell | 3.80 x 1.76 um (6.69 um2) |
 | Array with its tie rows | 3.80 x 30.56 um |
 | Periphery | 13.38 x 53.2 um |
-| Column | 1,133.4 um2 (signoff lvs figure, column configuration in the CI run of ad51489) |
+| Column | 1,133.4 um2 (signoff lvs figure, column configuration in the CI run of d77afdf) |
 | Extracted wiring, whole column | 269.2 fF (signoff pex figure, same run) |
 | Extracted wiring of BL, BLB, VDDC | 23.1, 26.9, 13.6 fF (signoff extract of the same layout, `make column-loads`) |
 
@@ -450,31 +451,36 @@ sleep_req, and gives ready and the macro inputs above.
 
 ## Run time
 
-CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the CI run of ad51489
+CPU seconds of one ngspice run, from `Total elapsed time` in each run's log, in the CI run of d77afdf
 (eight runs at once on eight cores). Transient benches use KLU at reltol 2e-3. The pattern bench
 runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns and 2e-3.
 
 | Bench | Runs in CI | CPU time of the longest run | CPU time in all | Plan's cap |
 |---|---|---|---|---|
-| pattern (65 lines) | 11 | 1,027 s | 9,882 s | 800 s (aim 600) |
-| access (6 lines) | 2 | 146 s | 276 s | 180 s |
-| supply (5 lines at 20 ns) | 1 | 129 s | 129 s | 180 s |
-| sleep (leakage, one wake and 16 reads) | 1 | 307 s | 307 s | 300 s |
-| sleep_settled (10 us asleep, two Q words) | 2 | 68 s | 133 s | |
-| wake (4 lines at 20 ns) | 2 | 109 s | 185 s | 180 s |
-| write (whole macro, 4 lines) | 6 | 143 s | 748 s | 180 s |
-| read_mismatch (whole macro, 8 lines, 8 samples) | 8 | 229 s | 1,562 s | |
-| model (its decks and the macro's write) | 1 | 138 s | 138 s | |
-| write_mismatch (one column, 30 samples) | 30 | 21 s | 573 s | |
-| sense (column and replica, 30 samples) | 30 | 50 s | 1,372 s | |
+| pattern (65 lines) | 11 | 1,754 s | 16,210 s | 800 s (aim 600) |
+| access (6 lines) | 2 | 271 s | 510 s | 180 s |
+| supply (5 lines at 20 ns) | 1 | 216 s | 216 s | 180 s |
+| sleep (leakage, one wake and 16 reads) | 1 | 566 s | 566 s | 300 s |
+| sleep_settled (10 us asleep, two Q words) | 2 | 132 s | 261 s | |
+| wake (4 lines at 20 ns) | 2 | 236 s | 399 s | 180 s |
+| write (whole macro, 4 lines) | 6 | 319 s | 1,526 s | 180 s |
+| read_mismatch (whole macro, 8 lines, 8 samples) | 8 | 505 s | 3,275 s | |
+| model (its decks and the macro's write) | 1 | 263 s | 263 s | |
+| write_mismatch (one column, 30 samples) | 30 | 60 s | 1,296 s | |
+| sense (column and replica, 30 samples) | 30 | 120 s | 2,857 s | |
 | snm (one cell, 30 samples at 10 settings) | 300 | under 1 s | | |
-| column (column alone, three corners) | 3 | a few seconds | | |
+| column (column alone, three corners) | 3 | 18 s for the three | | |
 
-The whole CI run took about 15,310 CPU s of ngspice (255 minutes) and 2,160 s of wall time,
-over the plan's 180 CPU minutes and 30 minutes. The flow (about 64 CPU s) and the logic benches
-add little. Every macro bench simulates the extracted column, and the low-range pattern runs at
-a 10 ns clock and the tighter reltol, which is where most of the time goes. The Recorded runs
-document has the cost of a macro run and the settings that were tried.
+The whole CI run took about 28,240 CPU s of ngspice (471 minutes) and 3,848 s of wall time,
+over the plan's 180 CPU minutes and 30 minutes. On the host of the CI run of ad51489 the same
+runs took 15,310 CPU s and 2,160 s, and each bench's longest run took 1.7 to 2.9 times as long
+here. A
+sense sample took 119.8 s against the bench's 2 minutes, so the time limits of sense, wake,
+read_mismatch and write_mismatch were raised to at least about 1.5 times the longest run. The
+flow and the logic benches add little. Every macro bench simulates the extracted column, and
+the low-range pattern runs at a 10 ns clock and the tighter reltol, which is where most of the
+time goes. The Recorded runs document has the cost of a macro run and the settings that were
+tried.
 
 ## Using it
 
