@@ -50,8 +50,7 @@ the macro's datasheet.
 Every figure below comes from the full `signoff run signoff/bitline.toml` of the CI run of
 d77afdf (.ci/run on a clean clone: bitline SIGNOFF OPEN, column SIGNOFF PASS, exit 0, 3,848 s of
 wall time on eight cores; the CI run of ad51489, on a faster host, gave the same figures in
-2,160 s), with
-the drawn column extracted (capacitance only) in all 16 places of the array
+2,160 s), with the drawn column extracted (capacitance only) in all 16 places of the array
 and the other blocks on their schematics with estimated wire loads. Each is at the worst corner
 and setting that the row names. Limits are the specification's. The rows below the line are the
 project's own.
@@ -474,8 +473,7 @@ runs the fast range at an 8 ns clock and reltol 4e-3, and the low range at 10 ns
 The whole CI run took about 28,240 CPU s of ngspice (471 minutes) and 3,848 s of wall time,
 over the plan's 180 CPU minutes and 30 minutes. On the host of the CI run of ad51489 the same
 runs took 15,310 CPU s and 2,160 s, and each bench's longest run took 1.7 to 2.9 times as long
-here. A
-sense sample took 119.8 s against the bench's 2 minutes, so the time limits of sense, wake,
+here. A sense sample took 119.8 s against the bench's 2 minutes, so the time limits of sense, wake,
 read_mismatch and write_mismatch were raised to at least about 1.5 times the longest run. The
 flow and the logic benches add little. Every macro bench simulates the extracted column, and
 the low-range pattern runs at a 10 ns clock and the tighter reltol, which is where most of the

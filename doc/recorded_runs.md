@@ -279,9 +279,13 @@ cores) made the datasheet's tables and plots. With the benches' own time limits,
 four supply runs at tt (-40 C at 0.90 and 1.2 V, 85 C at 1.2 V) and the write run at ss,
 -40 C, 1.32 V stopped at their limits: away from 27 C the supply bench's operating point falls
 back from gmin stepping to source stepping, and at ff, where every run finished, all but the
-transient took 130 to 430 s of a run's 270 to 590 s. The characterisation's configuration now triples the time limits. With it the supply runs
-at tt finished in 284 to 663 s (202.3 to 255.7 uA), and the write run at ss, -40 C, 1.32 V found no operating
-point ("timestep too small" after source stepping), which the datasheet lists as a known issue.
+transient took 130 to 430 s of a run's 270 to 590 s. The characterisation's configuration now
+triples the time limits. The supply runs at tt and the write runs at ss, -40 C over the four
+supplies were then made again by hand with the same `signoff sim` commands under it (four
+threads a run instead of one), and the snm, sense and wake runs, which `make characterize`
+gained afterwards, were made the same way. The supply runs at tt finished in 284 to 663 s
+(202.3 to 255.7 uA), and the write run at ss, -40 C, 1.32 V found no operating point
+("timestep too small" after source stepping), which the datasheet lists as a known issue.
 One sense sample of a run made beside eight other runs stopped at the bench's 2 minutes; run
 alone with the tripled limit every sample finished, and the figures equal the CI run's (111.9
 mV, 10.9 mV).
